@@ -1,0 +1,26 @@
+* Sequencer, co-simulation view
+
+.subckt sequencer vdd vss clk en_rx bias_ok run ready
+
+* Sense the inputs at half supply
+.model sequencer_sense adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+asense [%vd(clk vss) %vd(en_rx vss) %vd(bias_ok vss)] [clk_d en_rx_d bias_ok_d] sequencer_sense
+
+* Run the logic in Icarus
+* The output delay stands for the clock-to-output time of the kit flops, so at the typical
+* corner this view switches within 30 ps of the cell netlist.
+.model sequencer_logic d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=250p)
+alogic [clk_d en_rx_d bias_ok_d] [run_d ready_d] sequencer_logic
+
+* Drive the outputs
+.model sequencer_drive dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
+adrive [run_d ready_d] [%vd(run_logic vss) %vd(ready_logic vss)] sequencer_drive
+xbuffer_run run run_logic vdd vss sg13g2_buf_1
+xbuffer_ready ready ready_logic vdd vss sg13g2_buf_1
+
+* Load the inputs as the cell netlist does
+Cclk clk vss 17f ; six flop clock pins
+Cen en_rx vss 1.4f ; one flop data pin
+Cbias bias_ok vss 31f ; six flop reset pins
+
+.ends sequencer

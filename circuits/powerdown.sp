@@ -1,0 +1,50 @@
+* Power-down control
+
+.subckt powerdown vdd vss en run vgp en_rx sleep sleep_b hold bias_ok
+
+* enable receiver
+XMP1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the one receiver of en
+XMN1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; trip near vdd/2 with XMP1
+XMP2 en_rx enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the sequencer and the NOR
+XMN2 en_rx enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair of XMP2
+
+* set term: NOR of en_rx and run
+XMP3 ns1 en_rx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, twice the width
+XMP4 set run ns1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, twice the width
+XMN3 set en_rx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum pull-down
+XMN4 set run vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum pull-down
+
+* Latch sleep until bias_ok falls, so that a short dip of en always ends in a full power-down and a fresh count.
+* sleep_b = not (set or (sleep and bias_ok))
+XMP5 np1 set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; AOI21 pull-up, series with the pair
+XMP6 sleep_b sleep np1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; AOI21 pull-up
+XMP7 sleep_b bias_ok np1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; AOI21 pull-up
+XMN5 sleep_b set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; AOI21 pull-down
+XMN6 sleep_b sleep nn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, twice the width
+XMN7 nn1 bias_ok vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, twice the width
+XMP8 sleep sleep_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives every sleep gate
+XMN8 sleep sleep_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives every sleep gate
+
+* hold = not (sleep_b and run)
+XMP9 hold sleep_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND2 pull-up
+XMP10 hold run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND2 pull-up
+XMN9 hold sleep_b nn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, twice the width
+XMN10 nn2 run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, twice the width
+
+* bias_ok: a copy of the monitor current against a small sink
+XMP11 nb vgp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u ; full copy of the monitor PMOS, 2 uA at the slowest corner
+XMN11 nb vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long-channel sink, 0.4 uA at most, a fifth of the smallest copy
+XMP12 nbb nb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; squares the slow sink node
+XMN12 nbb nb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; squares the slow sink node
+XMP13 bias_ok nbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the sequencer reset
+XMN13 bias_ok nbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the sequencer reset
+
+* wire estimates
+Cenb enb vss 2f ; local Metal1
+Cset set vss 2f ; local Metal1
+Csleep sleep vss 40f ; about 150 um of Metal2 to every block
+Csleepb sleep_b vss 40f ; about 150 um of Metal2 to every block
+Chold hold vss 15f ; about 50 um of Metal2 to the non-overlap NORs
+Cnb nb vss 3f ; local Metal1
+Cbias bias_ok vss 5f ; about 20 um of Metal1 to the sequencer
+.ends powerdown

@@ -1,0 +1,1 @@
+"""Clock and dead-time generator macro"""
