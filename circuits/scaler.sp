@@ -11,7 +11,7 @@ XMP2 vss vmon vfol vdd sg13_lv_pmos w=20u l=2u ng=2 as=3.4p ad=3.4p ps=21.4u pd=
 XMP3 ld sleep vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u ; load switch, under 1% of R_L
 XRL ld vctrl vss rsil w=0.5u l=1430u b=0 ; R_L 20 kOhm
 XMN1 vctrl vfol cs vss sg13_lv_nmos w=20u l=2u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u ; 40 um2 for offset
-XRS cs csw vss rsil w=0.5u l=1430u b=0 ; R_S equal to R_L, gain of one
+XRS cs csw vss rsil w=0.5u l=960u b=0 ; R_S 13.4 kOhm, gain R_L/R_S of 1.5 puts vctrl near 0.5 V at typical
 XMN2 csw sleep_b vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u ; source switch
 
 * power-down clamp

@@ -19,6 +19,7 @@ PERIOD_TOLERANCE = 0.02
 DRIFT_LIMIT = 0.005
 DEAD_MIN_S = 2.5e-9
 DEAD_MAX_S = 6e-9
+STOP_RECORD_S = 1e-6
 
 
 class MeasureError(Exception):
@@ -151,12 +152,9 @@ def _ready_rise(record, threshold):
     return at[-1], (falls[-1] if falls.size else None)
 
 
-def settled_clock(record, vdd):
-    """Check the phases after ready and collect their periods and dead times."""
-    threshold = _threshold(vdd)
+def phase_edges(record, phases, threshold, ready):
+    """Check the phase edges after ready for overlap and alternation, and collect the dead times."""
     time = record.time
-    phases = {1: record.signal("phi1"), 2: record.signal("phi2")}
-    ready, ready_fall = _ready_rise(record, threshold)
 
     # Reject samples with both phases high
     both = (time >= ready) & (phases[1] > threshold) & (phases[2] > threshold)
@@ -201,6 +199,16 @@ def settled_clock(record, vdd):
         previous = phase
         last_rise[phase] = at
         last_fall = None
+    return events, np.array(dead[1]), np.array(dead[2])
+
+
+def settled_clock(record, vdd):
+    """Check the phases after ready and collect their periods and dead times."""
+    threshold = _threshold(vdd)
+    phases = {1: record.signal("phi1"), 2: record.signal("phi2")}
+    ready, ready_fall = _ready_rise(record, threshold)
+    events, dead12, dead21 = phase_edges(record, phases, threshold, ready)
+    time = record.time
 
     # Count whole periods of phi1
     rises = np.array([at for at, rising, phase in events if rising and phase == 1])
@@ -214,7 +222,7 @@ def settled_clock(record, vdd):
     if time[-1] - last_edge > STOP_PERIODS * period:
         raise MeasureError(f"phi1 stops at {_us(last_edge)}, {(time[-1] - last_edge) / period:.1f} periods "
                            f"before the record ends at {_us(time[-1])}")
-    return Clock(ready, ready_fall, rises, np.array(dead[1]), np.array(dead[2]))
+    return Clock(ready, ready_fall, rises, dead12, dead21)
 
 
 def _extremes_ns(dead):
@@ -242,6 +250,19 @@ class WakeFigures:
 
     def lines(self):
         return [("wake_us", self.wake_us), *self.clock.lines()]
+
+
+@dataclass(frozen=True)
+class StopFigures:
+    stop_periods: float
+    pulse_min_pct: float
+    dead12_ns: tuple
+    dead21_ns: tuple
+
+    def lines(self):
+        return [("stop_periods", self.stop_periods), ("pulse_min_pct", self.pulse_min_pct),
+                *(("dead12_ns", value) for value in self.dead12_ns),
+                *(("dead21_ns", value) for value in self.dead21_ns)]
 
 
 def measure_clock(path, vdd):
@@ -317,6 +338,74 @@ def measure_wake(path, vdd):
     return WakeFigures(wake_us=float(wake * 1e6), clock=settled_figures)
 
 
+def measure_stop(path, vdd):
+    """Delay from en falling to ready falling, and the narrowest phase pulse of the run."""
+    record = read_record(path)
+    threshold = _threshold(vdd)
+    time = record.time
+    en = record.signal("en")
+    phases = {1: record.signal("phi1"), 2: record.signal("phi2")}
+
+    # Find the last rise of ready and any fall after it
+    at, rising = crossings(time, record.signal("ready"), threshold)
+    if not rising.any():
+        raise MeasureError("ready never rises above vdd/2")
+    ready = at[rising][-1]
+    ready_falls = at[~rising & (at > ready)]
+
+    # Check the phases over the whole run, the stop included
+    events, dead12, dead21 = phase_edges(record, phases, threshold, ready)
+
+    # Find the fall of en that stops the run
+    at, rising = crossings(time, en, threshold)
+    en_falls = at[~rising & (at > ready)]
+    if not en_falls.size:
+        raise MeasureError(f"en never falls after ready rises at {_us(ready)}")
+    en_fall = en_falls[0]
+    if time[-1] - en_fall < STOP_RECORD_S:
+        raise MeasureError(f"the record ends {_us(time[-1] - en_fall)} after en falls at {_us(en_fall)}, "
+                           f"short of {_us(STOP_RECORD_S)}")
+    ready_falls = ready_falls[ready_falls > en_fall]
+    if not ready_falls.size:
+        raise MeasureError(f"ready does not fall after en falls at {_us(en_fall)}")
+    ready_fall = ready_falls[0]
+
+    # Count whole periods of phi1 before en falls
+    rises = np.array([at for at, rising, phase in events if rising and phase == 1 and at < en_fall])
+    if rises.size < MIN_PERIODS + 1:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole periods of phi1 before en falls at {_us(en_fall)}, "
+                           f"at least {MIN_PERIODS} are needed")
+    period = np.diff(rises).mean()
+
+    # Reject phases that stop before en falls
+    last_edge = max(at for at, rising, phase in events if phase == 1 and at < en_fall)
+    if en_fall - last_edge > STOP_PERIODS * period:
+        raise MeasureError(f"phi1 stops at {_us(last_edge)}, {(en_fall - last_edge) / period:.1f} periods "
+                           f"before en falls at {_us(en_fall)}")
+
+    # Reject phase pulses after ready falls
+    # A phase can still fall after ready does, because hold ends the pulse that is high when run falls.
+    late = [(at, phase) for at, rising, phase in events if rising and at > ready_fall]
+    if late:
+        at, phase = late[0]
+        raise MeasureError(f"phi{phase} rises at {_us(at)}, after ready falls at {_us(ready_fall)}")
+    for phase, values in phases.items():
+        if values[-1] > threshold:
+            raise MeasureError(f"phi{phase} is still high when the record ends at {_us(time[-1])}")
+
+    # Compare every pulse with the median pulse of its phase
+    # Both phases end low, so every rise after ready has a fall after it.
+    ratios = []
+    for values in phases.values():
+        at, rising = crossings(time, values, threshold)
+        starts = np.flatnonzero(rising & (at > ready))
+        widths = at[starts + 1] - at[starts]
+        ratios.append(widths.min() / np.median(widths))
+
+    return StopFigures(stop_periods=float((ready_fall - en_fall) / period), pulse_min_pct=float(100 * min(ratios)),
+                       dead12_ns=_extremes_ns(dead12), dead21_ns=_extremes_ns(dead21))
+
+
 def _format(value):
     return str(value) if isinstance(value, int) else f"{value:.6g}"
 
@@ -328,17 +417,17 @@ class _Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
+    modes = {"clock": measure_clock, "wake": measure_wake, "stop": measure_stop}
     parser = _Parser(prog="python3 -m clkgen.measure",
-                     description="Period, dead time and wake-up time of an ngspice wrdata record.")
-    parser.add_argument("mode", choices=("clock", "wake"))
+                     description="Period, dead time, wake-up and stop of an ngspice wrdata record.")
+    parser.add_argument("mode", choices=tuple(modes))
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, required=True,
                         help="supply in volts; the logic threshold is half of it")
     args = parser.parse_args(argv)
 
-    measure = measure_clock if args.mode == "clock" else measure_wake
     try:
-        figures = measure(args.file, args.vdd)
+        figures = modes[args.mode](args.file, args.vdd)
     except MeasureError as error:
         print(f"error: {args.file}: {error}", file=sys.stderr)
         return 1

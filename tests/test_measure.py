@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from clkgen.measure import MeasureError, measure_clock, measure_wake, signal_key
+from clkgen.measure import MeasureError, measure_clock, measure_stop, measure_wake, signal_key
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -78,6 +78,34 @@ WAKE_FAULTS = {
     "clock_clean": "shorter than",
 }
 
+STOP_ANSWERS = {
+    # name: stop_periods, pulse_min_pct
+    "stop_clean": (2.665, 100.0),
+    "stop_clean_phi1": (2.1725, 100.0),
+    "stop_runt_phi2": (2.31625, 30.0),
+    "stop_runt_phi1": (1.82375, 30.0),
+}
+
+STOP_FAULTS = {
+    "stop_rise_after_ready": "phi1 rises at 1.0245 us, after ready falls at 1.0210 us",
+    "stop_high_at_end": "phi2 is still high when the record ends",
+    "stop_en_high": "en never falls after ready rises at 0.1500 us",
+    "stop_ready_high": "ready does not fall after en falls at 0.7545 us",
+    "stop_short": "ends 0.5000 us after en falls",
+    "stop_few_periods": "2 whole periods of phi1 before en falls",
+    "stop_phases_stop": "2.5 periods before en falls",
+    "clock_no_en": "no en column",
+}
+
+# Clock faults in records that hold no stop, so the stop mode reports the missing fall of en first
+STOP_READS_OTHERWISE = {
+    "clock_short": "en never falls",
+    "clock_phases_stop": "en never falls",
+    "clock_ready_falls": "en never falls",
+}
+
+MEASURES = {"clock": measure_clock, "wake": measure_wake, "stop": measure_stop}
+
 
 def case(name):
     return CASES / f"{name}.txt"
@@ -136,13 +164,14 @@ def test_signal_key(name, expected):
 
 # Faults of both modes
 
-@pytest.mark.parametrize("mode", ["clock", "wake"])
+@pytest.mark.parametrize("mode", ["clock", "wake", "stop"])
 @pytest.mark.parametrize("name, message", cases({**CLOCK_FAULTS, "cases_folder": "cannot read"}))
 def test_clock_fault(mode, name, message):
     path = CASES if name == "cases_folder" else case(name)
-    measure = measure_clock if mode == "clock" else measure_wake
+    if mode == "stop":
+        message = STOP_READS_OTHERWISE.get(name, message)
     with pytest.raises(MeasureError, match=message) as error:
-        measure(path, VDD)
+        MEASURES[mode](path, VDD)
     print(f"{name} ({mode}): {error.value}")
 
 
@@ -164,6 +193,26 @@ def test_wake_answer(name, answer):
 def test_wake_fault(name, message):
     with pytest.raises(MeasureError, match=message) as error:
         measure_wake(case(name), VDD)
+    print(f"{name}: {error.value}")
+
+
+# Stop
+
+@pytest.mark.parametrize("name, answer", cases(STOP_ANSWERS))
+def test_stop_answer(name, answer):
+    periods, pulse = answer
+    figures = measure_stop(case(name), VDD)
+    print(f"{name}: {figures}")
+    assert figures.stop_periods == pytest.approx(periods, rel=0.02)
+    assert figures.pulse_min_pct == pytest.approx(pulse, rel=0.01)
+    assert figures.dead12_ns == pytest.approx((3.0, 3.0), rel=0.01)
+    assert figures.dead21_ns == pytest.approx((4.5, 4.5), rel=0.01)
+
+
+@pytest.mark.parametrize("name, message", cases(STOP_FAULTS))
+def test_stop_fault(name, message):
+    with pytest.raises(MeasureError, match=message) as error:
+        measure_stop(case(name), VDD)
     print(f"{name}: {error.value}")
 
 
@@ -191,6 +240,18 @@ def test_command_wake():
     assert float(figures["freq_mhz"]) == pytest.approx(10.0, rel=0.01)
 
 
+def test_command_stop():
+    result = run("stop", case("stop_runt_phi2"), "--vdd", VDD)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    lines = [line.split(" = ") for line in result.stdout.splitlines()]
+    assert [name for name, _ in lines] == ["stop_periods", "pulse_min_pct",
+                                           "dead12_ns", "dead12_ns", "dead21_ns", "dead21_ns"]
+    values = [float(value) for _, value in lines]
+    assert values == pytest.approx([2.31625, 30.0, 3.0, 3.0, 4.5, 4.5], rel=0.01)
+
+
 @pytest.mark.parametrize("arguments", [
     ("clock", case("no_such_record"), "--vdd", VDD),
     ("clock", case("clock_cut_midline"), "--vdd", VDD),
@@ -199,6 +260,7 @@ def test_command_wake():
     ("clock", case("clock_overlap"), "--vdd", VDD),
     ("wake", case("wake_fast_start"), "--vdd", VDD),
     ("wake", case("wake_drift_up"), "--vdd", VDD),
+    ("stop", case("stop_rise_after_ready"), "--vdd", VDD),
     ("clock", case("clock_clean")),
     ("clock", case("clock_clean"), "--vdd", "high"),
     ("clock", case("clock_clean"), "--vdd", "-1.2"),

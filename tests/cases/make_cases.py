@@ -263,10 +263,72 @@ def wake_cases():
     return cases
 
 
+def run_pulses(cycles):
+    """Pulses of a run: a wider first phi2 pulse released by hold, then whole cycles."""
+    width = (SETTLED[0] - SETTLED[1] - SETTLED[2]) // 2
+    first = (170 * NS, 170 * NS + width + 3750)
+    phi1, phi2, _ = phase_pulses(first[1] + SETTLED[2], [SETTLED] * cycles)
+    return phi1, [first] + phi2
+
+
+def stop(phi1, phi2, en_fall, ready_fall, end=None):
+    """A run that en stops: en rises at 20 ns, ready at 150 ns, each falls if given a time."""
+    en, ready = Trace().step(20 * NS, VDD), Trace().step(150 * NS, VDD)
+    if en_fall is not None:
+        en.step(en_fall, 0.0)
+    if ready_fall is not None:
+        ready.step(ready_fall, 0.0)
+    return render(columns(en, phi1, phi2, ready), end or en_fall + 1200 * NS)
+
+
+def stop_cases():
+    cases = {}
+    phi1, phi2 = run_pulses(8)
+    en_fall = phi1[5][0] + 30 * NS
+    width = phi1[0][1] - phi1[0][0]
+    runt = 3 * width // 10
+
+    # Clean stops after phi2 and after phi1
+    cases["stop_clean"] = stop(Trace().pulses(phi1), Trace().pulses(phi2), en_fall, phi2[-1][1] + 1000)
+    cases["stop_clean_phi1"] = stop(Trace().pulses(phi1), Trace().pulses(phi2[:-1]), en_fall,
+                                    phi1[-1][1] + 1000)
+
+    # Runts of 30% cut by hold shortly after ready falls
+    rise = phi2[-1][0]
+    cases["stop_runt_phi2"] = stop(Trace().pulses(phi1), Trace().pulses(phi2[:-1] + [(rise, rise + runt)]),
+                                   en_fall, rise + runt - 1500)
+    rise = phi1[-1][0]
+    cases["stop_runt_phi1"] = stop(Trace().pulses(phi1[:-1] + [(rise, rise + runt)]),
+                                   Trace().pulses(phi2[:-1]), en_fall, rise + runt - 1500)
+
+    # A phase that rises after ready, and one left high
+    rise = phi2[-1][1] + SETTLED[2]
+    cases["stop_rise_after_ready"] = stop(Trace().pulses(phi1 + [(rise, rise + width)]), Trace().pulses(phi2),
+                                          en_fall, phi2[-1][1] + 1000)
+    cases["stop_high_at_end"] = stop(Trace().pulses(phi1), Trace().pulses(phi2[:-1]).step(phi2[-1][0], VDD),
+                                     en_fall, phi2[-1][0] + 1000)
+
+    # en or ready that never falls, and a record cut short
+    cases["stop_en_high"] = stop(Trace().pulses(phi1), Trace().pulses(phi2), None, phi2[-1][1] + 1000,
+                                 end=en_fall + 1200 * NS)
+    cases["stop_ready_high"] = stop(Trace().pulses(phi1), Trace().pulses(phi2), en_fall, None)
+    cases["stop_short"] = stop(Trace().pulses(phi1), Trace().pulses(phi2), en_fall, phi2[-1][1] + 1000,
+                               end=en_fall + 500 * NS)
+
+    # Too few periods before en falls, and phases that stop before it
+    phi1, phi2 = run_pulses(5)
+    cases["stop_few_periods"] = stop(Trace().pulses(phi1), Trace().pulses(phi2), phi1[2][0] + 30 * NS,
+                                     phi2[-1][1] + 1000)
+    phi1, phi2 = run_pulses(4)
+    en_fall = phi1[-1][0] + 300 * NS
+    cases["stop_phases_stop"] = stop(Trace().pulses(phi1), Trace().pulses(phi2), en_fall, en_fall + 250 * NS)
+    return cases
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
     folder.mkdir(parents=True, exist_ok=True)
-    cases = {**clock_cases(), **wake_cases()}
+    cases = {**clock_cases(), **wake_cases(), **stop_cases()}
     for name, text in cases.items():
         path = folder / f"{name}.txt"
         path.write_text(text)

@@ -1,0 +1,26 @@
+Start-up bench: supply ramp from 0 in 2 us with en tied to vdd
+
+.include ../circuits/clkgen.sp
+.include sequencer_cosim.inc
+.param vdd=1.2
+
+* supply ramp, en tied to the supply
+Vsupply supply 0 PWL(0 0 2u {vdd})
+Rsupply supply vdd 0.5
+Ren vdd en 1k
+
+* macro and its phase loads
+xdut vdd 0 en phi1 phi2 ready clkgen
+XC1 phi1 0 cap_cmim w=11.5u l=11.5u
+XC2 phi2 0 cap_cmim w=11.5u l=11.5u
+
+.tran 0.1n 4.6u 0 0.2n uic
+.save v(en) v(phi1) v(phi2) v(ready)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=17
+run
+wrdata phases.txt v(en) v(phi1) v(phi2) v(ready)
+.endc

@@ -12,6 +12,8 @@ Each signal swings from 0 to 1.2 V and is piecewise linear. Every edge is a 1 ns
 
 A clean clock has a period of 100 ns with dead times of 3.0 ns (phi1 falling to phi2 rising) and 4.5 ns (phi2 falling to phi1 rising). Unless its name says otherwise, en rises first, then ready, and then the phases start.
 
+A stop record holds one run that the fall of en ends. en rises at 20 ns and ready at 150 ns. The first phi2 pulse starts at 170 ns and is 3.75 ns wider than the others, as when hold releases it, and settled cycles follow from 224.5 ns. en falls 30 ns after the sixth phi1 rise (0.7545 us) and the record ends 1.2 us later. In a clean stop, ready falls 1 ns after the last pulse ends. A runt lasts 30% of the 46.25 ns pulse width, and ready falls 1.5 ns before the runt ends.
+
 ## Records
 
 | Record | Content | Expected result |
@@ -20,7 +22,7 @@ A clean clock has a period of 100 ns with dead times of 3.0 ns (phi1 falling to 
 | clock_swapped | clock_clean with the phi1 and phi2 names exchanged | dead12 4.5 ns, dead21 3.0 ns |
 | clock_prelude | 80 ns periods with 1 ns gaps before ready, hierarchical and upper-case names | as clock_clean |
 | clock_three_periods | exactly three periods | 3 periods |
-| clock_no_en | no en column | clock as clock_clean, wake fails |
+| clock_no_en | no en column | clock as clock_clean, wake and stop fail |
 | clock_dead_rising, clock_dead_falling | dead12 from 2.8 to 4.2 ns and dead21 from 5.4 to 4.0 ns, in opposite orders | both give dead12 2.8 and 4.2 ns, dead21 4.0 and 5.4 ns |
 | clock_overlap | phi2 rises 2 ns before phi1 falls in one cycle | fails, both phases high on a sample |
 | clock_overlap_between | phi2 rises 0.3 ns early, with no sample showing both high | fails |
@@ -47,3 +49,12 @@ A clean clock has a period of 100 ns with dead times of 3.0 ns (phi1 falling to 
 | wake_drift_up, wake_drift_down | periods still drifting by 0.9% over the last ten | fail |
 | wake_short | a record of 2.55 us | fails |
 | wake_few_periods | 11 periods after ready | fails |
+| stop_clean | a clean stop after eight cycles, ending on phi2 | stop_periods 2.665, pulse_min_pct 100 |
+| stop_clean_phi1 | stop_clean without its last phi2 pulse, ending on phi1 | stop_periods 2.1725, pulse_min_pct 100 |
+| stop_runt_phi2, stop_runt_phi1 | the last phi2 or phi1 pulse cut to a runt | pulse_min_pct 30, stop_periods 2.316 and 1.824 |
+| stop_rise_after_ready | a whole phi1 pulse after ready falls | fails |
+| stop_high_at_end | the last phi2 pulse lasts to the end of the record | fails |
+| stop_en_high, stop_ready_high | en or ready never falls | fail |
+| stop_short | a record that ends 0.5 us after en falls | fails |
+| stop_few_periods | en falls after two periods | fails |
+| stop_phases_stop | the phases stop 2.5 periods before en falls | fails |
