@@ -5,7 +5,8 @@ Active bench: supply current at the typical corner with the sequencer as kit cel
 .param vdd=1.2
 
 * supply and enable
-Vsupply supply 0 {vdd}
+* Ramp the supply from zero, because the operating point in sleep does not always converge at -40 C.
+Vsupply supply 0 PWL(0 0 10n {vdd})
 Rsupply supply vdd 0.5
 Ven en_source 0 PWL(0 0 50n 0 51n {vdd})
 Ren en_source en 1k
@@ -16,15 +17,15 @@ XC1 phi1 0 cap_cmim w=11.5u l=11.5u
 XC2 phi2 0 cap_cmim w=11.5u l=11.5u
 
 * Average over ten whole periods that start well after ready, which rises near 1.1 us.
-.tran 0.1n 2.5u 0 0.2n
+.tran 0.1n 3u 0 0.2n uic
 .save v(supply) v(ready) v(phi1) i(Vsupply)
 
 .control
 run
 let half = v(supply)[10]/2
 meas tran ready_s when v(ready)=$&half rise=1
-meas tran start when v(phi1)=$&half rise=3 from=1.6u
-meas tran stop when v(phi1)=$&half rise=13 from=1.6u
+meas tran start when v(phi1)=$&half rise=2 from=1.5u
+meas tran stop when v(phi1)=$&half rise=12 from=1.5u
 meas tran idd_avg avg i(Vsupply) from=$&start to=$&stop
 let idd_ua = -idd_avg*1e6
 print idd_ua

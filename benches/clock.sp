@@ -5,7 +5,8 @@ Clock bench: whole macro from enable to ten settled periods
 .param vdd=1.2
 
 * supply and enable
-Vsupply supply 0 {vdd}
+* Ramp the supply from zero, because the operating point in sleep does not always converge at -40 C.
+Vsupply supply 0 PWL(0 0 10n {vdd})
 Rsupply supply vdd 0.5
 Ven en_source 0 PWL(0 0 50n 0 51n {vdd})
 Ren en_source en 1k
@@ -15,7 +16,7 @@ xdut vdd 0 en phi1 phi2 ready clkgen
 XC1 phi1 0 cap_cmim w=11.5u l=11.5u
 XC2 phi2 0 cap_cmim w=11.5u l=11.5u
 
-.tran 0.1n 2.8u 0 0.2n
+.tran 0.1n 2.8u 0 0.2n uic
 .save v(en) v(phi1) v(phi2) v(ready)
 
 .control

@@ -40,19 +40,19 @@ xload2 phi2 0 cap_cmim w=11.5u l=11.5u
 .option method=gear reltol=1e-4
 .tran 0.1n {tstop} uic
 
-* Frequency over ten periods after four
-.meas tran t_first when v(clk)={vdd/2} rise=5
-.meas tran t_last when v(clk)={vdd/2} rise=15
-.meas tran freq_mhz param='10/(t_last-t_first)/1e6'
-.meas tran clk_high_ns trig v(clk) val={vdd/2} rise=14 targ v(clk) val={vdd/2} fall=14
-
-* Ring current over the same periods
+* Measure ten periods after four, at half the supply
 .control
 run
+meas tran supply avg v(vdd) from=100n to=200n
+let half = supply/2
+meas tran t_first when v(clk)=$&half rise=5
+meas tran t_last when v(clk)=$&half rise=15
+meas tran t_fall when v(clk)=$&half fall=1 td=$&t_last
 meas tran ring_current avg i(vring_meter) from=$&t_first to=$&t_last
+let freq_mhz = 10/(t_last-t_first)*1e-6
+let duty_pct = 100*(t_fall-t_last)*freq_mhz*1e6
 let idd_ua = ring_current*1e6
-let duty_pct = clk_high_ns*freq_mhz*1e-1*1e9*1e-9
-print idd_ua duty_pct
+print freq_mhz idd_ua duty_pct
 .endc
 
 .end

@@ -4,13 +4,20 @@
 
 * Sense the inputs at half supply
 .model sequencer_sense adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-asense [%vd(clk vss) %vd(en_rx vss) %vd(bias_ok vss)] [clk_d en_rx_d bias_ok_d] sequencer_sense
+asense [%vd(clk vss) %vd(en_rx vss) %vd(bias_ok vss) %vd(start vss)] [clk_d en_rx_d bias_ok_d start_d] sequencer_sense
+
+* Give the logic one reset edge at the start
+* Icarus misses a reset input that is already low at time zero, where the kit flops reset on its
+* level, so the reset input is held high for the first nanosecond and falls with bias_ok still low.
+Vstart start vss PWL(0 {vdd} 1n {vdd} 1.1n 0)
+.model sequencer_start d_or (rise_delay=1p fall_delay=1p)
+astart [bias_ok_d start_d] reset_d sequencer_start
 
 * Run the logic in Icarus
 * The output delay stands for the clock-to-output time of the kit flops, so at the typical
 * corner this view switches within 30 ps of the cell netlist.
 .model sequencer_logic d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=250p)
-alogic [clk_d en_rx_d bias_ok_d] [run_d ready_d] sequencer_logic
+alogic [clk_d en_rx_d reset_d] [run_d ready_d] sequencer_logic
 
 * Drive the outputs
 .model sequencer_drive dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)

@@ -5,7 +5,8 @@ Wake bench: enable with a 1 ns edge through 1 kOhm, sequencer co-simulated
 .param vdd=1.2
 
 * supply and enable
-Vsupply supply 0 {vdd}
+* Ramp the supply from zero, because the operating point in sleep does not always converge at -40 C.
+Vsupply supply 0 PWL(0 0 10n {vdd})
 Rsupply supply vdd 0.5
 Ven en_source 0 PWL(0 0 100n 0 101n {vdd})
 Ren en_source en 1k
@@ -15,7 +16,7 @@ xdut vdd 0 en phi1 phi2 ready clkgen
 XC1 phi1 0 cap_cmim w=11.5u l=11.5u
 XC2 phi2 0 cap_cmim w=11.5u l=11.5u
 
-.tran 0.1n 3.2u 0 0.2n
+.tran 0.1n 3.6u 0 0.2n uic
 .save v(en) v(phi1) v(phi2) v(ready)
 
 .control

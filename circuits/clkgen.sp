@@ -7,4 +7,7 @@ xscaler vdd vss sleep sleep_b vmon vctrl scaler
 xring vdd vss sleep sleep_b vctrl vbp clk ring
 xnonoverlap vdd vss clk hold vbp phi1 phi2 nonoverlap
 xsequencer vdd vss clk en_rx bias_ok run ready sequencer
+
+* wire estimates
+Cclk clk vss 5f ; about 50 um of Metal2 to the non-overlap generator and the sequencer
 .ends clkgen

@@ -16,7 +16,7 @@ crail rail vss 0.2f ; about 2 um of Metal1
 xbias bias_drain vctrl vss vss sg13_lv_nmos w=3u l=33u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 99 um2 for matching, about 1.6 uA at vctrl 0.5 V
 xbias_switch vbp sleep_b bias_drain vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on the drain side, so its drop does not move the current
 xdiode vbp vbp diode_source vdd sg13_lv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 100 um2 for matching
-xdiode_switch diode_source sleep vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide for a drop near 2 mV, long for low leakage in sleep
+xdiode_switch diode_source sleep vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide for a drop of about 2.5 mV, long for low leakage in sleep
 xclamp vbp sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the rails fully on in sleep
 cbias_drain bias_drain vss 1f ; about 5 um of Metal1 and a junction
 cdiode_source diode_source vss 2f ; about 10 um of Metal1 and a junction

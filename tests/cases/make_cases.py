@@ -301,7 +301,7 @@ def stop_cases():
     cases["stop_runt_phi1"] = stop(Trace().pulses(phi1[:-1] + [(rise, rise + runt)]),
                                    Trace().pulses(phi2[:-1]), en_fall, rise + runt - 1500)
 
-    # A phase that rises after ready, and one left high
+    # A phase that rises after ready falls, and one left high
     rise = phi2[-1][1] + SETTLED[2]
     cases["stop_rise_after_ready"] = stop(Trace().pulses(phi1 + [(rise, rise + width)]), Trace().pulses(phi2),
                                           en_fall, phi2[-1][1] + 1000)

@@ -1,0 +1,29 @@
+Dip bench: a short low pulse on en late in the wake-up count
+
+.include ../circuits/clkgen.sp
+.include sequencer_cosim.inc
+.param vdd=1.2
+.param dip_width=10n
+
+* supply and enable
+* Ramp the supply from zero, because the operating point in sleep does not always converge at -40 C.
+Vsupply supply 0 PWL(0 0 10n {vdd})
+Rsupply supply vdd 0.5
+Ven en_source 0 PWL(0 0 50n 0 51n {vdd} 900n {vdd} 901n 0 {900n+dip_width} 0 {901n+dip_width} {vdd})
+Ren en_source en 1k
+
+* macro and its phase loads
+xdut vdd 0 en phi1 phi2 ready clkgen
+XC1 phi1 0 cap_cmim w=11.5u l=11.5u
+XC2 phi2 0 cap_cmim w=11.5u l=11.5u
+
+.tran 0.1n 3.6u 0 0.2n uic
+.save v(en) v(phi1) v(phi2) v(ready)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=17
+run
+wrdata phases.txt v(en) v(phi1) v(phi2) v(ready)
+.endc

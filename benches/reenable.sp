@@ -1,0 +1,28 @@
+Re-enable bench: en falls after ready and rises again just after the stop
+
+.include ../circuits/clkgen.sp
+.include sequencer_cosim.inc
+.param vdd=1.2
+
+* supply and enable
+* Ramp the supply from zero, because the operating point in sleep does not always converge at -40 C.
+Vsupply supply 0 PWL(0 0 10n {vdd})
+Rsupply supply vdd 0.5
+Ven en_source 0 PWL(0 0 50n 0 51n {vdd} 1.6u {vdd} 1.601u 0 1.95u 0 1.951u {vdd})
+Ren en_source en 1k
+
+* macro and its phase loads
+xdut vdd 0 en phi1 phi2 ready clkgen
+XC1 phi1 0 cap_cmim w=11.5u l=11.5u
+XC2 phi2 0 cap_cmim w=11.5u l=11.5u
+
+.tran 0.1n 5.2u 0 0.2n uic
+.save v(en) v(phi1) v(phi2) v(ready)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=17
+run
+wrdata phases.txt v(en) v(phi1) v(phi2) v(ready)
+.endc

@@ -1,0 +1,29 @@
+Stop bench: en falls while the phases run, at a chosen offset
+
+.include ../circuits/clkgen.sp
+.include sequencer_cosim.inc
+.param vdd=1.2
+.param stop_at=1.9u
+
+* supply and enable
+* Ramp the supply from zero, because the operating point in sleep does not always converge at -40 C.
+Vsupply supply 0 PWL(0 0 10n {vdd})
+Rsupply supply vdd 0.5
+Ven en_source 0 PWL(0 0 50n 0 51n {vdd} {stop_at} {vdd} {stop_at+1n} 0)
+Ren en_source en 1k
+
+* macro and its phase loads
+xdut vdd 0 en phi1 phi2 ready clkgen
+XC1 phi1 0 cap_cmim w=11.5u l=11.5u
+XC2 phi2 0 cap_cmim w=11.5u l=11.5u
+
+.tran 0.1n 3.2u 0 0.2n uic
+.save v(en) v(phi1) v(phi2) v(ready)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=17
+run
+wrdata phases.txt v(en) v(phi1) v(phi2) v(ready)
+.endc
