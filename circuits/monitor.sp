@@ -21,6 +21,7 @@ XMN3 vmon sleep vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * wire estimates
 Cvgp vgp vss 20f ; about 60 um of Metal1 to four mirror gates
 Cns ns vss 5f ; short strap to R_D
+Cnsw nsw vss 2f ; strap from R_D to the switch
 Cnstack nstack vss 1f ; shared diffusion of the stack
 Cvmon vmon vss 15f ; about 50 um of Metal2 to the scaler
 .ends monitor

@@ -41,6 +41,12 @@ XMN13 bias_ok nbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 
 * wire estimates
 Cenb enb vss 2f ; local Metal1
+Cen_rx en_rx vss 20f ; about 80 um of Metal2 to the sequencer
+Cns1 ns1 vss 1f ; shared diffusion of the series pair
+Cnp1 np1 vss 1f ; shared diffusion of the series pair
+Cnn1 nn1 vss 1f ; shared diffusion of the series pair
+Cnn2 nn2 vss 1f ; shared diffusion of the series pair
+Cnbb nbb vss 2f ; local Metal1
 Cset set vss 2f ; local Metal1
 Csleep sleep vss 40f ; about 150 um of Metal2 to every block
 Csleepb sleep_b vss 40f ; about 150 um of Metal2 to every block

@@ -18,7 +18,10 @@ XMN2 csw sleep_b vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.4u
 XMN3 vctrl sleep vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds vctrl at vss
 
 * wire estimates
+Cfs fs vss 2f ; strap from the switch to R_F
 Cvfol vfol vss 10f ; about 30 um of Metal1
+Cld ld vss 3f ; strap from the switch to R_L
 Ccs cs vss 5f ; short strap to R_S
+Ccsw csw vss 2f ; strap from R_S to the switch
 Cvctrl vctrl vss 30f ; about 100 um of Metal2 to the ring bias
 .ends scaler
