@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test measure-test signoff ring-sweep bias-sweep crossings fixed-compare clean
+.PHONY: all rtl sim test measure-test signoff ring-sweep bias-sweep crossings fixed-compare startup-check clean
 
 all: rtl
 
@@ -20,10 +20,10 @@ sim: rtl
 
 # Sweep the ring alone: against vctrl, then with vbp held over supply and temperature
 ring-sweep: rtl
-	$(SIGNOFF) sim signoff/clkgen.toml ring_alone --corner typ --at vctrl=0.3,0.4,0.5,0.6,0.7
+	$(SIGNOFF) sim signoff/clkgen.toml ring_alone --corner typ --at vctrl=0.3,0.4,0.5,0.6,0.7 --at tstop=6u
 	$(SIGNOFF) sim signoff/clkgen.toml ring_alone --corner typ --at vdd=1.08,1.2,1.32
 	$(SIGNOFF) sim signoff/clkgen.toml ring_alone --corner typ --at temp=-40,27,125
-	$(SIGNOFF) sim signoff/clkgen.toml ring_alone --corner typ --at vbp_held=1 --at vdd=1.08,1.2,1.32
+	$(SIGNOFF) sim signoff/clkgen.toml ring_alone --corner typ --at vbp_held=1 --at vdd=1.08,1.2,1.32 --at tstop=6u
 	$(SIGNOFF) sim signoff/clkgen.toml nonoverlap_alone --corner typ,slow_cold,slow_hot,fast_cold,fast_hot
 
 # Sweep the monitor and scaler at every corner and both supply ends
@@ -56,3 +56,8 @@ test: measure-test signoff
 
 clean:
 	rm -rf build
+
+# Start the macro with en tied to vdd: mismatch samples and a ten times faster ramp
+startup-check: rtl
+	$(SIGNOFF) sim signoff/clkgen.toml startup --corner typ --samples 5
+	$(SIGNOFF) sim signoff/clkgen.toml startup --corner typ,slow_cold,fast_hot --at ramp=0.2u

@@ -23,10 +23,9 @@ vreset reset_drive 0 pwl(0 0 30n 0 31n {vdd})
 rreset reset_drive reset_b 1k
 
 * Optional hold of vbp
-.if (vbp_held == 1)
+* The hold resistor is 1 kOhm with vbp_held = 1 and 1 TOhm, an open, with vbp_held = 0.
 vbias bias_drive 0 {vbp_typ}
-rbias bias_drive vbp 1k
-.endif
+rbias bias_drive vbp {1k + (1 - vbp_held)*1e12}
 
 * Ring and the loads on clk
 xring ring_vdd 0 sleep sleep_b vctrl vbp clk ring

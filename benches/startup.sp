@@ -1,11 +1,12 @@
-Start-up bench: supply ramp from 0 in 2 us with en tied to vdd
+Start-up bench: supply ramp from 0 with en tied to vdd
 
 .include ../circuits/clkgen.sp
 .include sequencer_cosim.inc
 .param vdd=1.2
+.param ramp=2u
 
 * supply ramp, en tied to the supply
-Vsupply supply 0 PWL(0 0 2u {vdd})
+Vsupply supply 0 PWL(0 0 {ramp} {vdd})
 Rsupply supply vdd 0.5
 Ren vdd en 1k
 

@@ -76,3 +76,131 @@ step:
 - With only c = 1 (load from vdd), a process gain large enough for the fast and slow corners gives a
   supply slope of -0.5 V/V or worse. A load that returns to a tap near 0.7 vdd is needed, and the
   common-source device must stay saturated, which bounds the voltage on R_S.
+
+Run time
+--------
+
+One clock run at slow_cold, 1.08 V took 70 s of one core and one startup run at slow_cold took 86 s
+(ngspice on the decks that ``signoff run signoff/clkgen.toml`` wrote, timed with ``/usr/bin/time``).
+A whole sign-off run holds about 67 such runs, so it needs about 90 core-minutes: about 15 minutes on
+8 cores and about 45 minutes on 2. The transient step is capped at 0.2 ns and each record ends a few
+periods after the figures that it gives, and no row was shortened for time.
+
+Compensation evidence
+---------------------
+
+These are the recorded results of the characterisation targets. They are not sign-off runs, and each
+names the command that gave it.
+
+The ring alone (``make ring-sweep``), at tt with vctrl held through 10 kOhm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Frequency (MHz)
+     - Ring and bias current (uA)
+   * - vctrl 0.3 / 0.4 / 0.5 / 0.6 / 0.7 V at 1.2 V, 27 C
+     - 3.00 / 6.22 / 9.91 / 13.66 / 17.23
+     - 1.10 / 2.09 / 3.61 / 5.61 / 8.03
+   * - vctrl 0.5 V at 1.08 / 1.2 / 1.32 V
+     - 9.66 / 9.91 / 10.16
+     - 3.25 / 3.61 / 4.08
+   * - vctrl 0.5 V at -40 / 27 / 125 C
+     - 10.77 / 9.91 / 9.38
+     - 3.86 / 3.61 / 3.61
+
+With the bias current held, the ring runs 5% faster from 1.08 to 1.32 V and 13% slower from -40 to
+125 C, so vctrl must fall slightly with supply and rise with heat. With vbp held at 0.658 V instead,
+the rail devices' gate drive follows the supply and the ring runs 9.92 MHz at 1.2 V and 16.8 MHz at
+1.32 V, which is why the bias is set by a current and not by a voltage.
+
+The monitor and scaler (``make bias-sweep``). Gains are small-signal, from 10 mV steps. The scaler
+gain is the change of vctrl for a change of its input, and c is 1 because R_L returns to vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - vmon (V)
+     - vctrl (V)
+     - Monitor slope (V/V)
+     - Scaler gain (V/V)
+     - vctrl slope (V/V)
+     - Common-source margin (mV)
+   * - typ, 1.08 V
+     - 0.335
+     - 0.464
+     - 0.70
+     - -0.22
+     - +0.34
+     - -125
+   * - typ, 1.32 V
+     - 0.508
+     - 0.550
+     - 0.74
+     - -0.10
+     - +0.37
+     - -192
+   * - slow_cold, 1.08 V
+     - 0.238
+     - 0.522
+     - 0.70
+     - -0.82
+     - +0.12
+     - +26
+   * - slow_hot, 1.08 V
+     - 0.356
+     - 0.464
+     - 0.66
+     - -0.15
+     - +0.37
+     - -176
+   * - fast_cold, 1.32 V
+     - 0.534
+     - 0.545
+     - 0.78
+     - -0.10
+     - +0.37
+     - -183
+   * - fast_hot, 1.32 V
+     - 0.624
+     - 0.550
+     - 0.72
+     - -0.06
+     - +0.39
+     - -297
+
+The designed k = (R_O/R_D)(R_L/R_S) is 1.49, but the common-source device leaves saturation, so the
+chain's gain from the monitor's sum of thresholds to vctrl is only 0.04 to 0.6. The mirror and the
+follower keep more than 470 mV of margin at every point.
+
+The crossings of the passive corners (``make crossings``), with the clock bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vctrl (V)
+     - Frequency (MHz)
+     - Dead time 12 (ns)
+   * - ss, bcs, 1.08 V, -40 C
+     - 0.537
+     - 10.21
+     - 3.83
+   * - ss, bcs, 1.08 V, 125 C
+     - 0.473
+     - 6.70
+     - 5.47
+   * - ff, wcs, 1.32 V, -40 C
+     - 0.541
+     - 16.38
+     - 2.22
+   * - ff, wcs, 1.32 V, 125 C
+     - 0.545
+     - 13.34
+     - 2.59
+
+The crossings land close to the locked corners (slow_cold 9.51, slow_hot 6.48, fast_cold 16.58 and
+fast_hot 13.48 MHz at the same supplies), so the resistor ratios hold their values over the resistor
+corners. The misses come from the gain and the temperature sign above, not from the resistors.
