@@ -22,7 +22,8 @@ XC2 phi2 0 cap_cmim w=11.5u l=11.5u
 
 .control
 run
-let half = v(supply)[10]/2
+* half of the settled supply, taken from the last point of the record
+let half = v(supply)[length(v(supply))-1]/2
 meas tran ready_s when v(ready)=$&half rise=1
 meas tran start when v(phi1)=$&half rise=2 from=1.5u
 meas tran stop when v(phi1)=$&half rise=12 from=1.5u

@@ -1,12 +1,12 @@
 * Clock and dead-time generator
 
 .subckt clkgen vdd vss en phi1 phi2 ready
-xpower vdd vss en run vgp en_rx sleep sleep_b hold bias_ok powerdown
+xpower vdd vss en run ready vgp en_rx sleep sleep_b hold bias_ok vdd_logic powerdown
 xmonitor vdd vss sleep sleep_b vgp vmon monitor
 xscaler vdd vss sleep sleep_b vmon vctrl scaler
 xring vdd vss sleep sleep_b vctrl vbp clk ring
 xnonoverlap vdd vss clk hold vbp phi1 phi2 nonoverlap
-xsequencer vdd vss clk en_rx bias_ok run ready sequencer
+xsequencer vdd_logic vss clk en_rx bias_ok run ready sequencer
 
 * wire estimates
 Cclk clk vss 5f ; about 50 um of Metal2 to the non-overlap generator and the sequencer

@@ -1,6 +1,6 @@
 * Power-down control
 
-.subckt powerdown vdd vss en run vgp en_rx sleep sleep_b hold bias_ok
+.subckt powerdown vdd vss en run ready vgp en_rx sleep sleep_b hold bias_ok vdd_logic
 
 * enable receiver
 XMP1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the one receiver of en
@@ -39,6 +39,16 @@ XMN12 nbb nb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMP13 bias_ok nbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the sequencer reset
 XMN13 bias_ok nbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the sequencer reset
 
+* sequencer supply header
+* Cut the sequencer's supply in sleep, because its kit cells leaked 0.53 uA of the 1 uA at fast_hot.
+* The stack of two keeps the header's own leakage low, and run and ready are clamped low while the
+* cells have no supply.
+XMP14 nh sleep vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u ; header, 0.1 V drop at 1 mA peak with XMP15
+XMP15 vdd_logic sleep nh vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u ; second device of the stack
+XMN14 run sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds run low without supply
+XMN15 ready sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds ready low without supply
+XMN16 vdd_logic sleep vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the cut supply at vss, a floating one stalled the solver at fast_hot
+
 * wire estimates
 Cenb enb vss 2f ; local Metal1
 Cen_rx en_rx vss 20f ; about 80 um of Metal2 to the sequencer
@@ -53,4 +63,6 @@ Csleepb sleep_b vss 40f ; about 150 um of Metal2 to every block
 Chold hold vss 15f ; about 50 um of Metal2 to the non-overlap NORs
 Cnb nb vss 3f ; local Metal1
 Cbias bias_ok vss 5f ; about 20 um of Metal1 to the sequencer
+Cnh nh vss 3f ; shared diffusion of the header stack
+Clogic vdd_logic vss 20f ; about 60 um of Metal2 over the sequencer
 .ends powerdown

@@ -43,8 +43,26 @@ The first sleep run read 1,099 nA at fast_hot against the 1,000 nA limit. A brea
 a 0 V meter in each block's supply, gave: sequencer cells 529 nA, monitor 228 nA, powerdown 193 nA,
 non-overlap generator 81 nA, ring 47 nA, scaler 21 nA. In the monitor, vgp is pulled to vdd in sleep,
 so the diode NMOS is on and the single source switch carried 208 nA of subthreshold current. The
-switch is now a stack of two devices. The sequencer's share is as the budget expected, and the header
-that cuts the sequencer's supply in sleep is the next step if the margin is not enough.
+switch is now a stack of two devices, and the next full run read 953 nA. That was still over the
+0.7 uA at which the power-down budget calls for its fallback, so the powerdown block now holds a
+stacked PMOS header that cuts the sequencer's supply (vdd_logic) in sleep, with run and ready clamped
+low while the cells have no supply, and a small NMOS that holds vdd_logic at vss. The sequencer stays
+reset by bias_ok until well after the header has turned on. With the header the sleep bench reads
+498 nA at fast_hot, 15 nA at typ and 4 nA at slow_cold (``signoff sim signoff/clkgen.toml sleep
+--corner <corner>``), under 0.7 uA, so the phase drivers stay on vdd. At typ the active current is
+58.0 uA and the wake time 0.98 us, as before the header.
+
+The first sleep run with the header stopped at fast_hot with "Timestep too small" at 100 ns, as
+bias_ok fell, with a 5 ns step limit. With the step limit at 2 ns (or 1 ns) the run completes; the
+sleep bench now steps at most 2 ns.
+
+Active current averaged from the wrong threshold
+------------------------------------------------
+
+The active bench took its half-supply threshold from the tenth point of the record, taken during the
+supply ramp, so the threshold was 0.06 V and ready seemed to rise at 0.75 ns. The bench now takes the
+threshold from the last point of the record, and ready rises at 1.07 us at typ. The active figure
+moved from 58.04 to 57.99 uA, because the averaging window is still ten whole periods.
 
 Scaler gain lost in a triode common-source device
 -------------------------------------------------
