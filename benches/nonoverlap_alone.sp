@@ -24,7 +24,8 @@ vreset reset_drive 0 pwl(0 0 30n 0 31n {vdd})
 rreset reset_drive reset_b 1k
 
 * Clock and vbp from the ring, which also drives a sequencer flop
-xring vdd 0 sleep sleep_b vctrl vbp clk ring
+* bias_ok rises with sleep_b, since the bias here is driven, not built up
+xring vdd 0 sleep sleep_b sleep_b vctrl vbp clk ring
 xflop flop_q flop_q_n clk flop_q_n reset_b vdd 0 sg13g2_dfrbp_1
 cclk clk 0 5f ; about 50 um of Metal2 to the non-overlap generator and the sequencer
 

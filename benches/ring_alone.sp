@@ -28,7 +28,8 @@ vbias bias_drive 0 {vbp_typ}
 rbias bias_drive vbp {1k + (1 - vbp_held)*1e12}
 
 * Ring and the loads on clk
-xring ring_vdd 0 sleep sleep_b vctrl vbp clk ring
+* bias_ok rises with sleep_b, since the bias here is driven, not built up
+xring ring_vdd 0 sleep sleep_b sleep_b vctrl vbp clk ring
 xnonoverlap vdd 0 clk hold vbp phi1 phi2 nonoverlap
 xflop flop_q flop_q_n clk flop_q_n reset_b vdd 0 sg13g2_dfrbp_1
 cclk clk 0 5f ; about 50 um of Metal2 to the non-overlap generator and the sequencer

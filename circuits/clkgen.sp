@@ -4,7 +4,7 @@
 xpower vdd vss en run ready vgp en_rx sleep sleep_b hold bias_ok vdd_logic powerdown
 xmonitor vdd vss sleep sleep_b vgp vmon monitor
 xscaler vdd vss sleep sleep_b vmon vctrl scaler
-xring vdd vss sleep sleep_b vctrl vbp clk ring
+xring vdd vss sleep sleep_b bias_ok vctrl vbp clk ring
 xnonoverlap vdd vss clk hold vbp phi1 phi2 nonoverlap
 xsequencer vdd_logic vss clk en_rx bias_ok run ready sequencer
 

@@ -62,7 +62,7 @@ Csleep sleep vss 40f ; about 150 um of Metal2 to every block
 Csleepb sleep_b vss 40f ; about 150 um of Metal2 to every block
 Chold hold vss 15f ; about 50 um of Metal2 to the non-overlap NORs
 Cnb nb vss 3f ; local Metal1
-Cbias bias_ok vss 5f ; about 20 um of Metal1 to the sequencer
+Cbias bias_ok vss 12f ; about 20 um of Metal1 to the sequencer and 40 um of Metal2 to the ring's first stage
 Cnh nh vss 3f ; shared diffusion of the header stack
 Clogic vdd_logic vss 20f ; about 60 um of Metal2 over the sequencer
 .ends powerdown

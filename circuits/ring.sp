@@ -10,7 +10,7 @@ xdown out in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 crail rail vss 0.2f ; about 2 um of Metal1
 .ends ring_stage
 
-.subckt ring vdd vss sleep sleep_b vctrl vbp clk
+.subckt ring vdd vss sleep sleep_b bias_ok vctrl vbp clk
 
 * Bias branch
 xbias bias_drain vctrl vss vss sg13_lv_nmos w=3u l=33u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 99 um2 for matching, about 1.6 uA at vctrl 0.5 V
@@ -22,14 +22,19 @@ cbias_drain bias_drain vss 1f ; about 5 um of Metal1 and a junction
 cdiode_source diode_source vss 2f ; about 10 um of Metal1 and a junction
 cvbp vbp vss 10f ; about 60 um of Metal2 along the stages
 
-* First stage, a NAND with sleep_b
+* First stage, a NAND of n17 with sleep_b and bias_ok
+* Holding stage 1 until bias_ok also rises gives the others time to settle to alternate levels
+* after a supply ramp with en tied to vdd, where sleep never rises, so one edge launches.
 xup1 rail1 n17 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; same load as a ring stage
 xwake1 rail1 sleep_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pulls stage 1 high in sleep
+xhold1 rail1 bias_ok vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pulls stage 1 high until the bias is up
 xstarve1 n1 vbp rail1 vdd sg13_lv_pmos w=0.8u l=1.6u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; as in a ring stage
-xdown1 n1 n17 nand_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice a stage, for a stack of two
-xwake_down1 nand_mid sleep_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice a stage, for a stack of two
-crail1 rail1 vss 0.3f ; about 3 um of Metal1
+xdown1 n1 n17 nand_mid vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; three times a stage, for a stack of three
+xwake_down1 nand_mid sleep_b nand_low vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; three times a stage, for a stack of three
+xhold_down1 nand_low bias_ok vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; three times a stage, for a stack of three
+crail1 rail1 vss 0.4f ; about 4 um of Metal1
 cnand_mid nand_mid vss 0.2f ; about 1 um of Metal1 and a junction
+cnand_low nand_low vss 0.2f ; about 1 um of Metal1 and a junction
 
 * Stages 2 to 17
 x2 vdd vss vbp n1 n2 ring_stage

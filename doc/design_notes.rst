@@ -222,3 +222,18 @@ The crossings of the passive corners (``make crossings``), with the clock bench:
 The crossings land close to the locked corners (slow_cold 9.51, slow_hot 6.48, fast_cold 16.58 and
 fast_hot 13.48 MHz at the same supplies), so the resistor ratios hold their values over the resistor
 corners. The misses come from the gain and the temperature sign above, not from the resistors.
+
+Ring not held at power-up with en tied to vdd
+---------------------------------------------
+
+With en tied to vdd, sleep never rises, so the NAND of the ring's first stage never held the ring
+before the supply came up, and all stages rose together from 0 V. A second reading of the plan
+pointed out that device offsets could then launch three edges instead of one. ``make startup-check``
+(five mismatch samples at typ with the 10 ns ramp, and a 0.2 us ramp at typ, slow_cold and fast_hot)
+showed the fundamental mode in every run, before and after the fix, so no failing case was seen. The
+first stage is now a NAND of n17, sleep_b and bias_ok, so it holds stage 1 high until the bias is
+up, whatever en does. After the fix (``make startup-check``): 9.98 to 10.33 MHz over the five
+samples at typ, and 10.13, 9.48 and 13.47 MHz with the 0.2 us ramp at typ, slow_cold and fast_hot
+(the last is the frequency miss of row freq). The ring now starts when bias_ok rises, not when sleep
+falls, and the typical wake time moved from 0.981 to 0.989 us (``signoff sim signoff/clkgen.toml wake
+--corner typ``); the typical frequency moved from 10.14 to 10.13 MHz with the larger first stage.
