@@ -65,4 +65,5 @@ Cnb nb vss 3f ; local Metal1
 Cbias bias_ok vss 12f ; about 20 um of Metal1 to the sequencer and 40 um of Metal2 to the ring's first stage
 Cnh nh vss 3f ; shared diffusion of the header stack
 Clogic vdd_logic vss 20f ; about 60 um of Metal2 over the sequencer
+XClogic_decap vdd_logic vss cap_cmim w=16u l=16u ; about 0.5 pF of decoupling behind the header, holds vdd_logic within 0.1 V when run and ready switch
 .ends powerdown

@@ -237,3 +237,27 @@ samples at typ, and 10.13, 9.48 and 13.47 MHz with the 0.2 us ramp at typ, slow_
 (the last is the frequency miss of row freq). The ring now starts when bias_ok rises, not when sleep
 falls, and the typical wake time moved from 0.981 to 0.989 us (``signoff sim signoff/clkgen.toml wake
 --corner typ``); the typical frequency moved from 10.14 to 10.13 MHz with the larger first stage.
+
+Sequencer supply stalled the solver at the first clk edges
+----------------------------------------------------------
+
+After the first stage of the ring was held by bias_ok, the active bench at typ stopped with
+"Timestep too small" at 725 ns (``signoff run signoff/clkgen.toml``), at a falling clk edge, while
+vdd_logic behind the header sagged to 1.18 V: the header's only load capacitance was the 20 fF wire
+estimate, so each flop's switching current pulled the cut supply down. The powerdown block now holds
+about 0.5 pF of MIM decoupling on vdd_logic. The run then completes, with vdd_logic at 1.10 V at its
+lowest, when run and ready rise at 1.07 us, and the active current is 58.0 uA (``signoff sim
+signoff/clkgen.toml active --corner typ``). The sleep bench reads 497 nA at fast_hot with the
+decoupling.
+
+Wake bench too short at slow_hot
+--------------------------------
+
+The same full run gave no wake figure at slow_hot: the 3.6 us record held 11 periods after ready,
+and the measurement needs 12. At slow_hot the ring runs at 6.47 MHz, and ready comes ten clk periods
+after bias_ok (two for the synchronizer and eight for the count), so the wake time cannot be under
+1.55 us there until the frequency row is met. The record is now 4 us long, and the wake row reads
+1.595 us at slow_hot (``signoff sim signoff/clkgen.toml wake --corner slow_hot``), a miss that follows
+the frequency miss. At power-up with en low, bias_ok is high for the first 137 ns, until the small sink
+discharges the copy node, and the sleep latch then holds sleep until bias_ok has fallen; an en that
+rises earlier than that waits for it.
