@@ -218,12 +218,17 @@ def test_stop_fault(name, message):
 
 # Command line
 
-def test_command_clock():
-    result = run("clock", case("clock_clean"), "--vdd", VDD)
+def run_ok(mode, name):
+    """Run the command on a case that must measure, and return its lines split at ' = '."""
+    result = run(mode, case(name), "--vdd", VDD)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    lines = [line.split(" = ") for line in result.stdout.splitlines()]
+    return [line.split(" = ") for line in result.stdout.splitlines()]
+
+
+def test_command_clock():
+    lines = run_ok("clock", "clock_clean")
     assert [name for name, _ in lines] == ["freq_mhz", "period_ns", "periods",
                                            "dead12_ns", "dead12_ns", "dead21_ns", "dead21_ns"]
     values = [float(value) for _, value in lines]
@@ -231,21 +236,13 @@ def test_command_clock():
 
 
 def test_command_wake():
-    result = run("wake", case("wake_clean"), "--vdd", VDD)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = dict(run_ok("wake", "wake_clean"))
     assert float(figures["wake_us"]) == pytest.approx(1.05, rel=0.01)
     assert float(figures["freq_mhz"]) == pytest.approx(10.0, rel=0.01)
 
 
 def test_command_stop():
-    result = run("stop", case("stop_runt_phi2"), "--vdd", VDD)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    lines = [line.split(" = ") for line in result.stdout.splitlines()]
+    lines = run_ok("stop", "stop_runt_phi2")
     assert [name for name, _ in lines] == ["stop_periods", "pulse_min_pct",
                                            "dead12_ns", "dead12_ns", "dead21_ns", "dead21_ns"]
     values = [float(value) for _, value in lines]
