@@ -103,7 +103,10 @@ One clock run at slow_cold, 1.08 V took 70 s of one core and one startup run at 
 A whole sign-off run holds about 67 such runs, so it needs about 90 core-minutes: about 15 minutes on
 8 cores and about 45 minutes on 2. Measured later, with the sequencer's header and the 4 us wake
 record, a whole ``signoff run signoff/clkgen.toml`` on this 8-thread machine took 35 minutes and 235
-CPU-minutes, since each ngspice run takes three to five times longer when eight run at once. The transient step is capped at 0.2 ns and each record ends a few
+CPU-minutes, since each ngspice run takes three to five times longer when eight run at once. The
+extracted core will add the clock bench's 31 runs (1 typical, 10 corner and 20 mismatch) with the
+extracted ring and non-overlap generator, each longer than a schematic run by the extracted
+parasitics; that budget is not measured yet. The transient step is capped at 0.2 ns and each record ends a few
 periods after the figures that it gives, and no row was shortened for time.
 
 Compensation evidence
