@@ -106,7 +106,13 @@ record, a whole ``signoff run signoff/clkgen.toml`` on this 8-thread machine too
 CPU-minutes, since each ngspice run takes three to five times longer when eight run at once. The
 extracted core will add the clock bench's 31 runs (1 typical, 10 corner and 20 mismatch) with the
 extracted ring and non-overlap generator, each longer than a schematic run by the extracted
-parasitics; that budget is not measured yet. The transient step is capped at 0.2 ns and each record ends a few
+parasitics; that budget is not measured yet.
+
+``.ci/run`` on a clean clone of commit 26a0410 with an empty HOME, held to two cores with
+``taskset -c 0,1``, took 107 minutes (190 CPU-minutes): 82 minutes for the sign-off rows, 25 for the
+two planted-fault reruns, and the rest for installing and the measurement tests. That leaves 13
+minutes of the 120-minute budget, so the extracted core's runs need time found elsewhere, for
+example by running the fault that cannot yet show at fast_cold only where its row is met. The transient step is capped at 0.2 ns and each record ends a few
 periods after the figures that it gives, and no row was shortened for time.
 
 Compensation evidence
