@@ -43,7 +43,7 @@ XMN13 bias_ok nbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * Cut the sequencer's supply in sleep, because its kit cells leaked 0.53 uA of the 1 uA at fast_hot.
 * The stack of two keeps the header's own leakage low, and run and ready are clamped low while the
 * cells have no supply.
-XMP14 nh sleep vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u ; header, 0.1 V drop at 1 mA peak with XMP15
+XMP14 nh sleep vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u ; header, with XMP15 about 100 Ohm by hand estimate, so about 0.1 V at a 1 mA peak
 XMP15 vdd_logic sleep nh vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=23.4u pd=23.4u ; second device of the stack
 XMN14 run sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds run low without supply
 XMN15 ready sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds ready low without supply
@@ -65,5 +65,5 @@ Cnb nb vss 3f ; local Metal1
 Cbias bias_ok vss 12f ; about 20 um of Metal1 to the sequencer and 40 um of Metal2 to the ring's first stage
 Cnh nh vss 3f ; shared diffusion of the header stack
 Clogic vdd_logic vss 20f ; about 60 um of Metal2 over the sequencer
-XClogic_decap vdd_logic vss cap_cmim w=16u l=16u ; about 0.5 pF of decoupling behind the header, holds vdd_logic within 0.1 V when run and ready switch
+XClogic_decap vdd_logic vss cap_cmim w=16u l=16u ; about 0.4 pF of decoupling behind the header (the 11.5 um square of the phase load is 200 fF), vdd_logic fell to 1.10 V at the lowest in the active bench at typ
 .ends powerdown

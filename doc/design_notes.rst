@@ -256,7 +256,7 @@ After the first stage of the ring was held by bias_ok, the active bench at typ s
 "Timestep too small" at 725 ns (``signoff run signoff/clkgen.toml``), at a falling clk edge, while
 vdd_logic behind the header sagged to 1.18 V: the header's only load capacitance was the 20 fF wire
 estimate, so each flop's switching current pulled the cut supply down. The powerdown block now holds
-about 0.5 pF of MIM decoupling on vdd_logic. The run then completes, with vdd_logic at 1.10 V at its
+about 0.4 pF (16 um square) of MIM decoupling on vdd_logic. The run then completes, with vdd_logic at 1.10 V at its
 lowest, when run and ready rise at 1.07 us, and the active current is 58.0 uA (``signoff sim
 signoff/clkgen.toml active --corner typ``). The sleep bench reads 497 nA at fast_hot with the
 decoupling.
