@@ -1,6 +1,4 @@
 Clock bench: whole macro from enable to ten settled periods
-* The frequency and dead-time rows are judged with the extracted ring and non-overlap generator
-* and the schematic bias blocks; this deck runs the schematic netlist until those are drawn.
 
 .include ../circuits/clkgen.sp
 .include sequencer_cosim.inc

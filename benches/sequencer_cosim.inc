@@ -26,8 +26,8 @@ xbuffer_run run run_logic vdd vss sg13g2_buf_1
 xbuffer_ready ready ready_logic vdd vss sg13g2_buf_1
 
 * Load the inputs as the cell netlist does
-Cclk clk vss 17f ; six flop clock pins
+Cclk clk vss 19.4f ; seven flop clock pins
 Cen en_rx vss 1.4f ; one flop data pin
-Cbias bias_ok vss 31f ; six flop reset pins
+Cbias bias_ok vss 35.6f ; seven flop reset pins
 
 .ends sequencer

@@ -8,7 +8,8 @@ Wake bench: enable with a 1 ns edge through 1 kOhm, sequencer co-simulated
 * Ramp the supply from zero, because the operating point in sleep does not always converge at -40 C.
 Vsupply supply 0 PWL(0 0 10n {vdd})
 Rsupply supply vdd 0.5
-Ven en_source 0 PWL(0 0 100n 0 101n {vdd})
+* Raise en from a settled sleep, after the power-up pulse of bias_ok and the clamps of the bias nodes
+Ven en_source 0 PWL(0 0 400n 0 401n {vdd})
 Ren en_source en 1k
 
 * macro and its phase loads

@@ -1,13 +1,13 @@
 * Non-overlap generator
 
 * Starved delay inverter
-* The starving PMOS is the ring stage's device at the same vbp, so the rising edge here tracks the
-* ring. The pull-up and its light load set about 2.4 ns of the gap at typical.
+* The ring stage's devices at the same vbp, with a fixed share of its node load of the same kind, so each
+* gap is a fixed share of the ring's period and follows it over process, supply and heat.
 .subckt nonoverlap_delay vdd vss vbp in out
-xup rail in vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fast when the rail is fully on, gate sets the load
-xstarve out vbp rail vdd sg13_lv_pmos w=0.8u l=1.6u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; as in a ring stage, starves rising edges
-xdown out in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; quick falls into the next gate
-crail rail vss 0.3f ; about 3 um of Metal1
+xup rail in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in a ring stage
+xstarve out vbp rail vdd sg13_lv_pmos w=1.6u l=0.8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; as in a ring stage
+xdown out in vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as in a ring stage
+xload vdd out vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.3 of the ring node's gate load, as the drawn wiring adds about 1 ns to each gap
 .ends nonoverlap_delay
 
 * Three-input NOR
@@ -19,8 +19,6 @@ xup_a y a top_b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xdown_a y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; one device pulls the pre-driver alone
 xdown_b y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; one device pulls the pre-driver alone
 xdown_c y c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; one device pulls the pre-driver alone
-ctop_c top_c vss 0.3f ; about 2 um of Metal1 and two junctions
-ctop_b top_b vss 0.3f ; about 2 um of Metal1 and two junctions
 .ends nonoverlap_nor3
 
 * Phase driver
@@ -29,7 +27,6 @@ xpre_up mid in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xpre_down mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a quarter of the output stage
 xout_up out mid vdd vdd sg13_lv_pmos w=4u l=0.18u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; rises in about 0.5 ns into 200 fF, longer than minimum for a third of the leakage
 xout_down out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; falls in about 0.3 ns into 200 fF
-cmid mid vss 1f ; about 8 um of Metal1
 .ends nonoverlap_driver
 
 .subckt nonoverlap vdd vss clk hold vbp phi1 phi2
@@ -50,12 +47,4 @@ xdelay1b vdd vss vbp chain1 delay1 nonoverlap_delay
 xdelay2a vdd vss vbp phi2 chain2 nonoverlap_delay
 xdelay2b vdd vss vbp chain2 delay2 nonoverlap_delay
 
-* Wiring
-cclk_b clk_b vss 1f ; about 10 um of Metal1 to the far NOR
-cphi1_gate phi1_gate vss 1f ; about 8 um of Metal1
-cphi2_gate phi2_gate vss 1f ; about 8 um of Metal1
-cchain1 chain1 vss 0.5f ; about 5 um of Metal1
-cchain2 chain2 vss 0.5f ; about 5 um of Metal1
-cdelay1 delay1 vss 1f ; about 10 um of Metal1, across to the other NOR
-cdelay2 delay2 vss 1f ; about 10 um of Metal1, across to the other NOR
 .ends nonoverlap

@@ -20,6 +20,9 @@ DRIFT_LIMIT = 0.005
 DEAD_MIN_S = 2.5e-9
 DEAD_MAX_S = 6e-9
 STOP_RECORD_S = 1e-6
+GLITCH_PERIODS = 6
+RAMP_PERIODS = 10
+SUPPLY_TOLERANCE = 0.02
 
 
 class MeasureError(Exception):
@@ -152,12 +155,12 @@ def _ready_rise(record, threshold):
     return at[-1], (falls[-1] if falls.size else None)
 
 
-def phase_edges(record, phases, threshold, ready):
-    """Check the phase edges after ready for overlap and alternation, and collect the dead times."""
+def phase_edges(record, phases, threshold, ready, until=math.inf):
+    """Check the phase edges from ready to until for overlap and alternation, and collect the dead times."""
     time = record.time
 
     # Reject samples with both phases high
-    both = (time >= ready) & (phases[1] > threshold) & (phases[2] > threshold)
+    both = (time >= ready) & (time < until) & (phases[1] > threshold) & (phases[2] > threshold)
     if both.any():
         raise MeasureError(f"phases overlap at {_us(time[np.argmax(both)])}: phi1 and phi2 both above vdd/2")
 
@@ -165,7 +168,7 @@ def phase_edges(record, phases, threshold, ready):
     events = []
     for phase, values in phases.items():
         at, rising = crossings(time, values, threshold)
-        keep = at > ready
+        keep = (at > ready) & (at < until)
         events += [(float(t), bool(r), phase) for t, r in zip(at[keep], rising[keep])]
     events.sort(key=lambda event: (event[0], event[1]))
 
@@ -225,6 +228,20 @@ def settled_clock(record, vdd):
     return Clock(ready, ready_fall, rises, dead12, dead21)
 
 
+def pulse_min_pct(time, phases, threshold, start):
+    """Narrowest pulse after start against the median pulse of its phase, in percent."""
+    ratios = []
+    for values in phases.values():
+        at, rising = crossings(time, values, threshold)
+        starts = np.flatnonzero(rising & (at > start))
+        starts = starts[starts + 1 < at.size]
+        if not starts.size:
+            raise MeasureError(f"no whole phase pulse after {_us(start)}")
+        widths = at[starts + 1] - at[starts]
+        ratios.append(widths.min() / np.median(widths))
+    return float(100 * min(ratios))
+
+
 def _extremes_ns(dead):
     return float(dead[:, 1].min() * 1e9), float(dead[:, 1].max() * 1e9)
 
@@ -263,6 +280,31 @@ class StopFigures:
         return [("stop_periods", self.stop_periods), ("pulse_min_pct", self.pulse_min_pct),
                 *(("dead12_ns", value) for value in self.dead12_ns),
                 *(("dead21_ns", value) for value in self.dead21_ns)]
+
+
+@dataclass(frozen=True)
+class GlitchFigures:
+    ready_falls: int
+    pulse_min_pct: float
+
+    def lines(self):
+        return [("ready_falls", self.ready_falls), ("pulse_min_pct", self.pulse_min_pct)]
+
+
+@dataclass(frozen=True)
+class RampFigures:
+    ready_rises: int
+    vdd_at_ready: float
+    dead12_ns: tuple
+    dead21_ns: tuple
+    freq_first_mhz: float
+    freq_last_mhz: float
+
+    def lines(self):
+        return [("ready_rises", self.ready_rises), ("vdd_at_ready", self.vdd_at_ready),
+                *(("dead12_ns", value) for value in self.dead12_ns),
+                *(("dead21_ns", value) for value in self.dead21_ns),
+                ("freq_first_mhz", self.freq_first_mhz), ("freq_last_mhz", self.freq_last_mhz)]
 
 
 def measure_clock(path, vdd):
@@ -393,17 +435,132 @@ def measure_stop(path, vdd):
         if values[-1] > threshold:
             raise MeasureError(f"phi{phase} is still high when the record ends at {_us(time[-1])}")
 
-    # Compare every pulse with the median pulse of its phase
-    # Both phases end low, so every rise after ready has a fall after it.
-    ratios = []
-    for values in phases.values():
-        at, rising = crossings(time, values, threshold)
-        starts = np.flatnonzero(rising & (at > ready))
-        widths = at[starts + 1] - at[starts]
-        ratios.append(widths.min() / np.median(widths))
-
-    return StopFigures(stop_periods=float((ready_fall - en_fall) / period), pulse_min_pct=float(100 * min(ratios)),
+    return StopFigures(stop_periods=float((ready_fall - en_fall) / period),
+                       pulse_min_pct=pulse_min_pct(time, phases, threshold, ready),
                        dead12_ns=_extremes_ns(dead12), dead21_ns=_extremes_ns(dead21))
+
+
+def measure_glitch(path, vdd):
+    """Falls of ready after a short low pulse of en, and the narrowest phase pulse of the run."""
+    record = read_record(path)
+    threshold = _threshold(vdd)
+    time = record.time
+    en = record.signal("en")
+    phases = {1: record.signal("phi1"), 2: record.signal("phi2")}
+    ready_values = record.signal("ready")
+
+    # Find every rise of ready and the falls after the first
+    at, rising = crossings(time, ready_values, threshold)
+    if not rising.any():
+        raise MeasureError("ready never rises above vdd/2")
+    ready_rises = at[rising]
+    ready = ready_rises[0]
+    ready_falls = at[~rising & (at > ready)]
+
+    # Check the phases of each run on its own
+    # A run that ready ends restarts with phi2 after the fresh count, so one run does not alternate into the next.
+    events = []
+    for start, until in zip(ready_rises, [*ready_rises[1:], math.inf]):
+        events += phase_edges(record, phases, threshold, start, until)[0]
+
+    # Find the low pulse of en after ready
+    at, rising = crossings(time, en, threshold)
+    en_falls = at[~rising & (at > ready)]
+    if not en_falls.size:
+        raise MeasureError(f"en never falls after ready rises at {_us(ready)}")
+    en_fall = en_falls[0]
+    en_rises = at[rising & (at > en_fall)]
+    if not en_rises.size:
+        raise MeasureError(f"en falls at {_us(en_fall)} and does not rise again")
+    en_rise = en_rises[0]
+
+    # Count whole periods of phi1 before the pulse
+    rises = np.array([at for at, rising, phase in events if rising and phase == 1 and at < en_fall])
+    if rises.size < MIN_PERIODS + 1:
+        raise MeasureError(f"{max(rises.size - 1, 0)} whole periods of phi1 before en falls at {_us(en_fall)}, "
+                           f"at least {MIN_PERIODS} are needed")
+    period = np.diff(rises).mean()
+
+    # Check the length of the record after the pulse
+    after = (time[-1] - en_rise) / period
+    if after < GLITCH_PERIODS:
+        raise MeasureError(f"the record ends {after:.1f} periods after en rises again at {_us(en_rise)}, "
+                           f"short of {GLITCH_PERIODS}")
+
+    # Reject phases that stop while ready is high
+    last_edge = max(at for at, rising, phase in events if phase == 1)
+    if ready_values[-1] > threshold and time[-1] - last_edge > STOP_PERIODS * period:
+        raise MeasureError(f"phi1 stops at {_us(last_edge)}, {(time[-1] - last_edge) / period:.1f} periods "
+                           f"before the record ends at {_us(time[-1])}, with ready high")
+
+    return GlitchFigures(ready_falls=int(ready_falls.size),
+                         pulse_min_pct=pulse_min_pct(time, phases, threshold, ready))
+
+
+def measure_ramp(path, vdd):
+    """Rises of ready, the supply at the first, and the phases after it, on a supply ramp."""
+    record = read_record(path)
+    time = record.time
+    supply = record.signal("vdd")
+
+    # Refer every signal to half the instantaneous supply
+    # The logic threshold follows the supply while it ramps, so every crossing is taken at zero.
+    half = supply / 2
+    ready_values = record.signal("ready") - half
+    phases = {1: record.signal("phi1") - half, 2: record.signal("phi2") - half}
+
+    # Check that the supply ends at the value given
+    _threshold(vdd)
+    if abs(supply[-1] / vdd - 1) > SUPPLY_TOLERANCE:
+        raise MeasureError(f"the supply ends at {supply[-1]:.4g} V, more than {100 * SUPPLY_TOLERANCE:g}% "
+                           f"from the {vdd:g} V given")
+
+    # Find every rise of ready
+    at, rising = crossings(time, ready_values, 0.0)
+    if not rising.any():
+        raise MeasureError("ready never rises above half the supply")
+    if ready_values[-1] <= 0:
+        raise MeasureError(f"ready falls at {_us(at[-1])} and stays low to the end of the record")
+    ready_rises = at[rising]
+    ready = ready_rises[0]
+
+    # Reject phase pulses while ready is low
+    for phase, values in phases.items():
+        if values[0] > 0:
+            raise MeasureError(f"phi{phase} is high at the start of the record, before ready rises")
+        at, rising = crossings(time, values, 0.0)
+        early = at[rising & (np.interp(at, time, ready_values) <= 0)]
+        if early.size:
+            raise MeasureError(f"phi{phase} pulses at {_us(early[0])} while ready is low")
+
+    # Check the phases of each run on its own
+    # A run that ready ends restarts with phi2 after the fresh count, so one run does not alternate into the next.
+    periods, dead12, dead21 = [], [], []
+    last_edge = ready
+    for start, until in zip(ready_rises, [*ready_rises[1:], math.inf]):
+        events, run_dead12, run_dead21 = phase_edges(record, phases, 0.0, start, until)
+        rises = [at for at, rising, phase in events if rising and phase == 1]
+        periods += list(np.diff(rises))
+        dead12 += list(run_dead12)
+        dead21 += list(run_dead21)
+        last_edge = max([last_edge] + [at for at, rising, phase in events if phase == 1])
+
+    # Count whole periods of phi1 after ready
+    if len(periods) < RAMP_PERIODS:
+        raise MeasureError(f"{len(periods)} whole periods of phi1 after ready rises at {_us(ready)}, "
+                           f"at least {RAMP_PERIODS} are needed")
+    periods = np.array(periods)
+    first = periods[:RAMP_PERIODS].mean()
+    last = periods[-RAMP_PERIODS:].mean()
+
+    # Reject phases that stop before the record ends
+    if time[-1] - last_edge > STOP_PERIODS * last:
+        raise MeasureError(f"phi1 stops at {_us(last_edge)}, {(time[-1] - last_edge) / last:.1f} periods "
+                           f"before the record ends at {_us(time[-1])}")
+
+    return RampFigures(ready_rises=int(ready_rises.size), vdd_at_ready=float(np.interp(ready, time, supply)),
+                       dead12_ns=_extremes_ns(np.array(dead12)), dead21_ns=_extremes_ns(np.array(dead21)),
+                       freq_first_mhz=float(1e-6 / first), freq_last_mhz=float(1e-6 / last))
 
 
 def _format(value):
@@ -417,13 +574,16 @@ class _Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    modes = {"clock": measure_clock, "wake": measure_wake, "stop": measure_stop}
+    modes = {"clock": measure_clock, "wake": measure_wake, "stop": measure_stop, "glitch": measure_glitch,
+             "ramp": measure_ramp}
     parser = _Parser(prog="python3 -m clkgen.measure",
-                     description="Period, dead time, wake-up and stop of an ngspice wrdata record.")
+                     description="Period, dead time, wake-up, stop, glitch and supply ramp "
+                                 "of an ngspice wrdata record.")
     parser.add_argument("mode", choices=tuple(modes))
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, required=True,
-                        help="supply in volts; the logic threshold is half of it")
+                        help="supply in volts; the logic threshold is half of it, "
+                             "or half of the supply column in ramp mode")
     args = parser.parse_args(argv)
 
     try:

@@ -70,7 +70,7 @@ Scaler gain lost in a triode common-source device
 The compensation did not work in the first cut. At typ the clock runs at 10.14 MHz, but over supply
 it moves from 8.34 MHz (1.08 V) to 12.09 MHz (1.32 V), and over the corners from 6.48 MHz (slow_hot,
 1.08 V) to 16.57 MHz (fast_cold, 1.32 V). With vctrl held at its typical value (row freq_fixed) the
-spread is 7.42 to 14.73 MHz, so the tuned bias is worse than a fixed one. ``make bias-sweep`` shows the
+spread is 7.42 to 14.73 MHz, so the tuned bias is worse than a fixed one. ``make bias-sweep`` of the first cut showed the
 cause. The common-source device of the scaler is in triode at nine of ten corner points (its
 drain-source voltage is 90 to 300 mV under its saturation voltage), so the scaler's small-signal gain
 from vmon to vctrl is only -0.06 to -0.82 V/V where about -1.5 was meant. The supply slope of vctrl is
@@ -115,11 +115,13 @@ minutes of the 120-minute budget, so the extracted core's runs need time found e
 example by running the fault that cannot yet show at fast_cold only where its row is met. The transient step is capped at 0.2 ns and each record ends a few
 periods after the figures that it gives, and no row was shortened for time.
 
-Compensation evidence
----------------------
+Compensation evidence of the first cut
+--------------------------------------
 
-These are the recorded results of the characterisation targets. They are not sign-off runs, and each
-names the command that gave it.
+These are the recorded results of the characterisation targets of the first cut. They are not
+sign-off runs, and each names the command that gave it. The bias bench and ``make bias-sweep`` of
+the first cut have since been replaced by ``make chain``, and ``make ring-sweep`` now runs from
+``characterisation/budget.toml``.
 
 The ring alone (``make ring-sweep``), at tt with vctrl held through 10 kOhm:
 
@@ -144,7 +146,7 @@ With the bias current held, the ring runs 5% faster from 1.08 to 1.32 V and 13% 
 the rail devices' gate drive follows the supply and the ring runs 9.92 MHz at 1.2 V and 16.8 MHz at
 1.32 V, which is why the bias is set by a current and not by a voltage.
 
-The monitor and scaler (``make bias-sweep``). Gains are small-signal, from 10 mV steps. The scaler
+The monitor and scaler (``make bias-sweep`` of the first cut). Gains are small-signal, from 10 mV steps. The scaler
 gain is the change of vctrl for a change of its input, and c is 1 because R_L returns to vdd.
 
 .. list-table::
@@ -272,3 +274,254 @@ after bias_ok (two for the synchronizer and eight for the count), so the wake ti
 the frequency miss. At power-up with en low, bias_ok is high for the first 137 ns, until the small sink
 discharges the copy node, and the sleep latch then holds sleep until bias_ok has fallen; an en that
 rises earlier than that waits for it.
+Compensation budget
+-------------------
+
+The bias tuning of the first cut made the corner spread worse than a fixed bias (see "Scaler gain
+lost in a triode common-source device" above), so the chain was redesigned from a budget, block by
+block, before any whole-macro run. Two characterisation targets give it:
+
+- ``make ring-need`` runs the ring alone with its bias NMOS held off and an ideal current drawn from
+  vbp (a characterisation device only), stepping the current and measuring four periods at each
+  level, and prints the diode current for 10 MHz and d ln f / d ln I at the ten points (five
+  corners at 1.08 and 1.32 V).
+- ``make chain`` runs the monitor, the scaler and the ring's bias branch at their operating point
+  at the same ten points and prints vmon, vctrl, the bias current and the saturation margin of the
+  mirror, the follower, the common-source device and the bias NMOS.
+
+``make budget`` runs both and prints the predicted frequency error at each point,
+(I_delivered / I_needed)^(d ln f / d ln I) - 1.
+
+Attempt 1, a strong pull-up and 0.8/1.6 um rail devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring stage took a strong 1/0.13 um pull-up switch, a 0.15/0.6 um pull-down and a 1/1 um PMOS
+gate as node load, with the diode made of four rail devices (3.2/1.6 um) so the mirror ratio holds
+over process and heat. Its need (``make ring-need`` on that netlist):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Need at 1.08 / 1.32 V (uA)
+     - d ln f / d ln I
+   * - typ
+     - 7.81 / 8.10
+     - 0.72
+   * - slow_cold
+     - 8.47 / 9.28
+     - 0.76 to 0.79
+   * - slow_hot
+     - 8.76 / 9.26
+     - 0.69
+   * - fast_cold
+     - 6.90 / 7.21
+     - 0.73 to 0.75
+   * - fast_hot
+     - 6.82 / 7.52
+     - 0.69 to 0.70
+
+The need is flat with heat and 1.26 times larger at ss than at ff. The bias branch could not
+deliver it: at 8.5 uA the diode leaves vbp near 0.33 V at slow_cold, 1.08 V, so a sweep of twelve
+bias NMOS sizes with 0 to 45 kOhm of degeneration kept at most 60 mV of saturation margin at the
+slow corners, and none with degeneration kept any. A population search over 21 sizes of the whole
+chain (monitor, follower, common-source stage, tap, bias branch) stalled at -36 to +31% predicted.
+The headroom, not the fit, was the limit.
+
+Attempt 2, wider rail devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rail devices of 3.2/1.6 um lower the diode's source-gate voltage by about 0.1 V at slow_cold (0.553
+against about 0.66 V at 2.1 uA, from a DC run of the single devices), but their drain junctions
+loaded every node: the need rose to 8.9 uA at typ and 10.5 to 11 uA at ss, a spread of 1.41 from ff
+to ss. The attempt was dropped before the sweep finished.
+
+Attempt 3, rail devices of 1.6/0.8 um, and a chain fitted to the need
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A W/L of 2 at the same 1.3 um2 lowers the source-gate voltage as much as the wide device (0.561 V)
+without the junction load. The ring's need (``make ring-need``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Need at 1.08 / 1.32 V (uA)
+     - d ln f / d ln I
+   * - typ
+     - 6.96 / 7.47
+     - 0.77
+   * - slow_cold
+     - 7.57 / 8.40
+     - 0.80 to 0.85
+   * - slow_hot
+     - 7.59 / 8.37
+     - 0.75 to 0.77
+   * - fast_cold
+     - 6.28 / 6.68
+     - 0.77 to 0.78
+   * - fast_hot
+     - 6.28 / 7.01
+     - 0.72 to 0.73
+
+The need is flat with heat, 1.20 times larger at ss than at ff, and rises 7 to 11% from 1.08 to
+1.32 V. A constant current would give about -11 to +12%. The bias NMOS now keeps 130 mV or more
+with up to 10 kOhm of degeneration. The chain was sized by a population search whose inner step
+fits c and R_L to the need exactly. With an ideal tap it reached -20 to +21%; with the tap as an
+rppd divider and R_L in rsil it reached -24 to +23%, and the netlist built from it gave -13.7 to
++34.3% (``make budget``), because the search held the common-source drain at a fixed voltage.
+
+Attempt 4, the same ring, searched on the full chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search was then run on a model of the whole chain with every switch, which agrees with the
+netlist within 1 mV on vctrl and 1% on the bias current. The best set at margins of 110 mV gave
+-21.9 to +18.6% (``make budget``) and, run as a whole macro (``signoff sim signoff/clkgen.toml clock
+--corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0`` on the schematic core), 7.82 MHz at slow_hot, 1.08 V to 11.86 MHz at fast_cold, 1.32 V. A sweep
+of R_L and c about it showed that more gain narrows the spread until the common-source margin
+falls under 100 mV, and a last search from that edge gave the present chain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - Need (uA)
+     - Delivered (uA)
+     - vctrl (V)
+     - Predicted error
+     - Least margin (mV)
+   * - typ, 1.08 / 1.32 V
+     - 6.96 / 7.47
+     - 6.60 / 6.99
+     - 0.496 / 0.504
+     - -4.1 / -4.9%
+     - 176 / 229
+   * - slow_cold, 1.08 / 1.32 V
+     - 7.57 / 8.40
+     - 6.59 / 6.97
+     - 0.555 / 0.562
+     - -11.1 / -13.9%
+     - 127 / 328
+   * - slow_hot, 1.08 / 1.32 V
+     - 7.59 / 8.37
+     - 6.04 / 6.80
+     - 0.512 / 0.537
+     - -16.2 / -14.4%
+     - 116 / 247
+   * - fast_cold, 1.08 / 1.32 V
+     - 6.28 / 6.68
+     - 7.58 / 7.56
+     - 0.483 / 0.477
+     - +15.5 / +10.1%
+     - 221 / 205
+   * - fast_hot, 1.08 / 1.32 V
+     - 6.28 / 7.01
+     - 7.52 / 8.33
+     - 0.464 / 0.487
+     - +13.9 / +13.3%
+     - 192 / 169
+
+This is ``make budget`` on the netlists with the bias NMOS at 4.6/4.2 um; it now stands at
+5.1/4.2 um, about 2% more current (below). The predicted error is -16.2 to +15.5%, over the ±12%
+at which the plan runs the whole macro. The macro was run anyway, because three recorded attempts
+had not closed the gap and the drawn core had to be judged.
+
+Frequency row still missed after four attempts
+----------------------------------------------
+
+On the drawn core (``signoff sim signoff/clkgen.toml clock wake startup --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0``,
+with the extracted ring and non-overlap generator and the schematic bias blocks) the clock runs at
+8.31 MHz at slow_hot, 1.08 V, 8.47 MHz at slow_hot, 1.32 V, 8.52 MHz at slow_cold, 1.32 V,
+9.45 to 9.61 MHz at typ and 10.98 to 11.53 MHz at the fast corners. The row misses by 2.3% at
+slow_hot, 1.08 V and by 0.2% at fast_cold, 1.08 V. The ratio of the fastest to the slowest point is
+1.39, while the row allows 1.35, so no single shift of the bias current closes both ends. The
+extracted core runs about 5% slower than the schematic without wire loads (9.60 against 10.1 MHz at
+typ, 1.08 V), which the bias NMOS width (4.6 to 5.1 um) takes back.
+
+The analysis behind the miss:
+
+- The ring's need spans 6.28 to 8.40 uA (1.34 times), and the chain must supply a current that is
+  1.2 times larger at ss than at ff. The bias NMOS alone, at a fixed vctrl, gives 1.5 to 2 times
+  more current at ff than at ss, so the chain has to undo that and then add the ring's own spread.
+- The monitor's process signal is small against its heat and supply signals, as in the first cut.
+  Every search that raised vmon (R_O/R_D from 0.5 to 6) widened the spread, because the monitor's
+  heat signal grew with it. The searches settled on vmon of 30 to 110 mV and took most of the
+  process signal from the short common-source NMOS, whose threshold the PMOS follower's threshold
+  partly cancels.
+- More common-source gain narrows the spread (29.7% at 1.2 times R_L against 40.5%) until the
+  common-source margin falls under 100 mV, so the margin rule sets the last few percent.
+- At the resistor crossings the same chain lands within ±12% (ss with bcs, ff with wcs), against
+  -16 to +16% at the locked corners, because R_B and R_S carry the resistor corner into the current
+  in the direction that the locked corners, which pair wcs with ss, do not want.
+
+The open routes are a bias branch whose current does not follow its own resistor (R_B near zero, at
+the cost of its heat slope), a follower whose threshold does not cancel the common-source
+device's, and a ring need with a smaller ss to ff spread. The row stays in ``signoff/pending`` with
+these figures.
+
+Drawn core: wire load and dead time
+-----------------------------------
+
+The first extracted runs of the non-overlap generator (``signoff run signoff/nonoverlap.toml``, delay
+cells with half the ring node's gate load) gave 3.91 to 6.74 ns of dead time, over 6 ns at slow_hot,
+1.08 V. The drawn wiring adds about 1 ns to each gap at typ, 1.08 V (5.33 ns against 4.32 ns on the
+schematic without wire loads). The delay cells' node load is now 0.3 of the ring node's, and the
+extracted core gives 3.28 to 5.13 ns over the ten points (the run above).
+
+Brown-out trip
+--------------
+
+bias_ok rises when a full copy of the monitor PMOS carries more than a long-channel sink (0.15/40 um,
+gate on vdd). The monitor current starts where the supply passes its sum of thresholds, so the trip
+follows them. ``make trip`` (a 20 us ramp of the supply with en tied to it, monitor and power-down
+block only) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply at which bias_ok rises (V)
+   * - typ
+     - 0.68
+   * - slow_cold
+     - 0.93
+   * - slow_hot
+     - 0.54
+   * - fast_cold
+     - 0.69
+   * - fast_hot
+     - 0.30
+
+The plan asks for at most 1.05 V at slow_cold and about 0.8 V at fast_hot. The slow_cold end is
+held, but the monitor of the present chain conducts well below its threshold sum at the other
+corners, so the trip spreads 0.63 V instead of 0.21 V. A stronger sink raises the typ trip, but
+with a 0.15/20 um sink bias_ok did not rise at slow_cold, 1.08 V at all, a 0.15/28 um sink raised
+it at 0.99 V there, and with 0.15/36 um the slow_cold wake-up still read 1.505 us, because bias_ok
+rose late where the copy only just exceeds the sink. With 0.15/40 um and 2% more bias current the
+slow_cold wake-up is 1.480 us. The sink is therefore set for the
+slow_cold end, and the row ramp_ready_supply (ready at 1.0 V or more on a 20 us ramp at typ) stays
+in ``signoff/pending``.
+
+Stop filter latency
+-------------------
+
+The sequencer now stops after two successive low samples of the synchronised en_rx, so a 5 ns
+glitch of en costs no stop (rows glitch_ready and glitch_runt). The stop takes one more period than
+before: 3.09 to 3.87 periods at the four offsets of row stop_periods (``signoff sim
+signoff/clkgen.toml stop --corner typ``). At an offset the row does not sample, 1.7985 us, en falls
+just after a clk edge and the stop takes 4.004 periods, 0.4 ns over the row's four periods. That
+case is the sum of the synchroniser, the filter and the output delay, and is recorded here, not
+gated.
+
+The re-enable bench raised en again before ready fell once the stop took a period longer, so it no
+longer tested a re-enable after a stop. It now waits for ready to fall and raises en 20 ns later.
+
+Delay-chain fault on the drawn core
+-----------------------------------
+
+The planted fault first tied the delay cells' rail gates to vss in ``circuits/nonoverlap.sp``. Once
+the generator was drawn, every bench of ``signoff/clkgen.toml`` simulates its extracted netlist, and
+the patched schematic no longer reached any simulation: dead12_typ read 3.997 ns with the fault in
+place (``signoff run signoff/clkgen.toml --only faults``). The same slip is now planted where it
+still reaches the drawn core, in the macro's wiring, which connects the generator's vbp input to
+vss.

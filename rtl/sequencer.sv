@@ -14,21 +14,29 @@ module sequencer (
 
     logic       enable_meta;
     logic       enable_sync;
+    logic       enable_last;
+    logic       enable_held;
     logic [2:0] count;
     logic       counting;
 
-    // Synchronise the enable
+    // Synchronise the enable and keep its previous sample
     always_ff @(posedge clk or negedge bias_ok) begin
         if (!bias_ok) begin
             enable_meta <= 1'b0;
             enable_sync <= 1'b0;
+            enable_last <= 1'b0;
         end else begin
             enable_meta <= en_rx;
             enable_sync <= enable_meta;
+            enable_last <= enable_sync;
         end
     end
 
-    // Count eight edges, then hold run until the enable falls
+    // Stop only on two successive low samples
+    // A glitch of en shorter than a period gives at most one low sample, so run holds through it.
+    assign enable_held = enable_sync || enable_last;
+
+    // Count eight edges, then hold run until the enable stays low
     assign counting = enable_sync && !run;
 
     always_ff @(posedge clk or negedge bias_ok) begin
@@ -37,7 +45,7 @@ module sequencer (
             run   <= 1'b0;
         end else begin
             count <= counting ? count + 3'd1 : '0;
-            run   <= enable_sync && (run || count == LAST_COUNT);
+            run   <= run ? enable_held : enable_sync && count == LAST_COUNT;
         end
     end
 

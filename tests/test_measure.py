@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from clkgen.measure import MeasureError, measure_clock, measure_stop, measure_wake, signal_key
+from clkgen.measure import (MeasureError, measure_clock, measure_glitch, measure_ramp, measure_stop, measure_wake,
+                            signal_key)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -97,14 +98,58 @@ STOP_FAULTS = {
     "clock_no_en": "no en column",
 }
 
-# Clock faults in records that hold no stop, so the stop mode reports the missing fall of en first
-STOP_READS_OTHERWISE = {
+GLITCH_ANSWERS = {
+    # name: ready_falls, pulse_min_pct
+    "glitch_clean": (0, 100.0),
+    "glitch_ready_falls": (1, 100.0),
+    "glitch_runt": (0, 30.0),
+}
+
+GLITCH_FAULTS = {
+    "glitch_phases_stop": "phi1 stops at 0.9708 us, 6.8 periods before the record ends at 1.6495 us, with ready high",
+    "glitch_short": "ends 3.0 periods after en rises again at 0.7895 us",
+    "glitch_cut_midline": "has 2 fields",
+    "glitch_garbled_word": "non-number",
+    "clock_clean": "en never falls after ready rises at 0.1500 us",
+    "stop_clean": "en falls at 0.7545 us and does not rise again",
+    "clock_no_en": "no en column",
+}
+
+RAMP_ANSWERS = {
+    # name: ready_rises, vdd_at_ready, dead12_ns (min, max), dead21_ns (min, max), freq_first_mhz, freq_last_mhz
+    "ramp_clean": (1, 1.05, (2.8, 4.7), (3.5, 5.4), 9.615, 10.0),
+    "ramp_clean_reversed": (1, 1.05, (2.8, 4.7), (3.5, 5.4), 9.615, 10.0),
+    "ramp_ready_low": (1, 0.48, (3.0, 3.0), (4.5, 4.5), 10.0, 10.0),
+    "ramp_ready_twice": (2, 1.05, (3.0, 3.0), (4.5, 4.5), 10.0, 10.0),
+}
+
+RAMP_FAULTS = {
+    "ramp_overlap_first": "phases overlap at 1.8717 us",
+    "ramp_overlap_last": "phases overlap at 3.0250 us",
+    "ramp_phi1_before_ready": "phi1 pulses at 1.2000 us while ready is low",
+    "ramp_phi2_before_ready": "phi2 pulses at 1.7000 us while ready is low",
+    "ramp_few_periods": "9 whole periods of phi1 after ready rises at 1.7500 us",
+    "ramp_phases_stop": "phi1 stops at 3.0245 us, 5.0 periods before the record ends at 3.5245 us",
+    "ramp_no_supply": "no vdd column",
+    "ramp_ready_falls": "ready falls at 3.0210 us and stays low",
+    "ramp_cut_midline": "has 2 fields",
+    "ramp_garbled_word": "non-number",
+    "clock_clean": "no vdd column",
+    "clock_swap_midrecord": "no vdd column",
+    "empty": "empty",
+    "header_only": "no data",
+    "no_such_record": "cannot read",
+}
+
+# Clock faults in records that hold no fall of en, which the stop and glitch modes report first
+READS_OTHERWISE = {
     "clock_short": "en never falls",
     "clock_phases_stop": "en never falls",
     "clock_ready_falls": "en never falls",
 }
 
-MEASURES = {"clock": measure_clock, "wake": measure_wake, "stop": measure_stop}
+MEASURES = {"clock": measure_clock, "wake": measure_wake, "stop": measure_stop, "glitch": measure_glitch,
+            "ramp": measure_ramp}
 
 
 def case(name):
@@ -162,14 +207,14 @@ def test_signal_key(name, expected):
     assert signal_key(name) == expected
 
 
-# Faults of both modes
+# Faults of every mode
 
-@pytest.mark.parametrize("mode", ["clock", "wake", "stop"])
+@pytest.mark.parametrize("mode", ["clock", "wake", "stop", "glitch"])
 @pytest.mark.parametrize("name, message", cases({**CLOCK_FAULTS, "cases_folder": "cannot read"}))
 def test_clock_fault(mode, name, message):
     path = CASES if name == "cases_folder" else case(name)
-    if mode == "stop":
-        message = STOP_READS_OTHERWISE.get(name, message)
+    if mode in ("stop", "glitch"):
+        message = READS_OTHERWISE.get(name, message)
     with pytest.raises(MeasureError, match=message) as error:
         MEASURES[mode](path, VDD)
     print(f"{name} ({mode}): {error.value}")
@@ -216,6 +261,55 @@ def test_stop_fault(name, message):
     print(f"{name}: {error.value}")
 
 
+# Glitch
+
+@pytest.mark.parametrize("name, answer", cases(GLITCH_ANSWERS))
+def test_glitch_answer(name, answer):
+    falls, pulse = answer
+    figures = measure_glitch(case(name), VDD)
+    print(f"{name}: {figures}")
+    assert figures.ready_falls == falls
+    assert figures.pulse_min_pct == pytest.approx(pulse, rel=0.01)
+
+
+@pytest.mark.parametrize("name, message", cases(GLITCH_FAULTS))
+def test_glitch_fault(name, message):
+    with pytest.raises(MeasureError, match=message) as error:
+        measure_glitch(case(name), VDD)
+    print(f"{name}: {error.value}")
+
+
+# Supply ramp
+
+@pytest.mark.parametrize("name, answer", cases(RAMP_ANSWERS))
+def test_ramp_answer(name, answer):
+    rises, supply, dead12, dead21, first, last = answer
+    figures = measure_ramp(case(name), VDD)
+    print(f"{name}: {figures}")
+    assert figures.ready_rises == rises
+    assert figures.vdd_at_ready == pytest.approx(supply, rel=0.001)
+    assert figures.dead12_ns == pytest.approx(dead12, rel=0.01)
+    assert figures.dead21_ns == pytest.approx(dead21, rel=0.01)
+    assert figures.freq_first_mhz == pytest.approx(first, rel=0.001)
+    assert figures.freq_last_mhz == pytest.approx(last, rel=0.001)
+
+
+@pytest.mark.parametrize("name, message", cases(RAMP_FAULTS))
+def test_ramp_fault(name, message):
+    with pytest.raises(MeasureError, match=message) as error:
+        measure_ramp(case(name), VDD)
+    print(f"{name}: {error.value}")
+
+
+def test_ramp_supply_given():
+    # The supply column must end at the supply given, within 2%
+    with pytest.raises(MeasureError, match="ends at 1.2 V, more than 2% from the 1.32 V given") as error:
+        measure_ramp(case("ramp_clean"), 1.32)
+    print(f"ramp_clean at 1.32 V: {error.value}")
+    with pytest.raises(MeasureError, match="positive number of volts"):
+        measure_ramp(case("ramp_clean"), 0.0)
+
+
 # Command line
 
 def run_ok(mode, name):
@@ -249,6 +343,20 @@ def test_command_stop():
     assert values == pytest.approx([2.31625, 30.0, 3.0, 3.0, 4.5, 4.5], rel=0.01)
 
 
+def test_command_glitch():
+    lines = run_ok("glitch", "glitch_ready_falls")
+    assert lines == [["ready_falls", "1"], ["pulse_min_pct", "100"]]
+
+
+def test_command_ramp():
+    lines = run_ok("ramp", "ramp_clean")
+    assert [name for name, _ in lines] == ["ready_rises", "vdd_at_ready", "dead12_ns", "dead12_ns",
+                                           "dead21_ns", "dead21_ns", "freq_first_mhz", "freq_last_mhz"]
+    assert lines[0] == ["ready_rises", "1"]
+    values = [float(value) for _, value in lines]
+    assert values == pytest.approx([1, 1.05, 2.8, 4.7, 3.5, 5.4, 9.615, 10.0], rel=0.01)
+
+
 @pytest.mark.parametrize("arguments", [
     ("clock", case("no_such_record"), "--vdd", VDD),
     ("clock", case("clock_cut_midline"), "--vdd", VDD),
@@ -258,6 +366,11 @@ def test_command_stop():
     ("wake", case("wake_fast_start"), "--vdd", VDD),
     ("wake", case("wake_drift_up"), "--vdd", VDD),
     ("stop", case("stop_rise_after_ready"), "--vdd", VDD),
+    ("glitch", case("glitch_short"), "--vdd", VDD),
+    ("glitch", case("glitch_garbled_word"), "--vdd", VDD),
+    ("ramp", case("ramp_overlap_last"), "--vdd", VDD),
+    ("ramp", case("ramp_no_supply"), "--vdd", VDD),
+    ("ramp", case("ramp_clean"), "--vdd", "1.32"),
     ("clock", case("clock_clean")),
     ("clock", case("clock_clean"), "--vdd", "high"),
     ("clock", case("clock_clean"), "--vdd", "-1.2"),

@@ -6,9 +6,11 @@
 vsupply vdd 0 {vdd}
 
 * Drive clock, enable and bias_ok through 1 kOhm
+* The enable has a 5 ns low glitch across the clock edge at 1525 ns, which must not stop the run.
 vclock clock_source 0 pwl(0 0 25n 0 {25n+edge} {vdd} 75n {vdd} {75n+edge} 0 125n 0) r=25n
 rclock clock_source clk 1k
-venable enable_source 0 pwl(0 0 50n 0 {50n+edge} {vdd} 2u {vdd} {2u+edge} 0)
+venable enable_source 0 pwl(0 0 50n 0 {50n+edge} {vdd} 1522n {vdd} {1522n+edge} 0 1527n 0 {1527n+edge} {vdd}
++ 2u {vdd} {2u+edge} 0)
 renable enable_source en_rx 1k
 vbias bias_source 0 pwl(0 0 100n 0 {100n+edge} {vdd})
 rbias bias_source bias_ok 1k
@@ -44,9 +46,10 @@ let run_low_max = 1e3
 * Find the eighth counted edge and the edge that reads the stop
 * bias_ok releases the reset at 100 ns, the enable passes the synchroniser on the edges at
 * 125 and 225 ns, so the edges from 325 ns on are counted: the eighth is the eleventh rising
-* edge (1025 ns). The enable falls at 2 us and is read low on the edge at 2225 ns.
+* edge (1025 ns). The enable falls at 2 us and is read low through the synchroniser on the
+* edges at 2225 and 2325 ns, and the second low sample stops the run.
 meas tran t_edge8 when v(clk)=$&vdd_half rise=11
-meas tran t_stop when v(clk)=$&vdd_half rise=23
+meas tran t_stop when v(clk)=$&vdd_half rise=24
 meas tran t_ready_rise when v(ready)=$&vdd_half rise=1
 meas tran t_ready_fall when v(ready)=$&vdd_half fall=1
 meas tran t_run_rise when v(run)=$&vdd_half rise=1
@@ -89,7 +92,7 @@ if ready_wait_max > low_level or run_wait_max > low_level
   let failures = failures + 1
 end
 if ready_high_min < high_level or run_high_min < high_level
-  echo "sequencer smoke: an output drops while the enable is high"
+  echo "sequencer smoke: an output drops before the stop, or on the glitch"
   let failures = failures + 1
 end
 if ready_low_max > low_level or run_low_max > low_level

@@ -263,10 +263,10 @@ def wake_cases():
     return cases
 
 
-def run_pulses(cycles):
+def run_pulses(cycles, start=170 * NS):
     """Pulses of a run: a wider first phi2 pulse released by hold, then whole cycles."""
     width = (SETTLED[0] - SETTLED[1] - SETTLED[2]) // 2
-    first = (170 * NS, 170 * NS + width + 3750)
+    first = (start, start + width + 3750)
     phi1, phi2, _ = phase_pulses(first[1] + SETTLED[2], [SETTLED] * cycles)
     return phi1, [first] + phi2
 
@@ -325,10 +325,147 @@ def stop_cases():
     return cases
 
 
+def glitch(phi1, phi2, ready, end=None):
+    """A run with a 5 ns low pulse of en 60 ns after the sixth phi1 rise; the record ends 0.865 us after it."""
+    en_fall = 784500
+    en = Trace().step(20 * NS, VDD).step(en_fall, 0.0).step(en_fall + 5 * NS, VDD)
+    return render(columns(en, Trace().pulses(phi1), Trace().pulses(phi2), ready), end or en_fall + 865 * NS)
+
+
+def glitch_cases():
+    cases = {}
+    phi1, phi2 = run_pulses(14)
+    ready = Trace().step(150 * NS, VDD)
+
+    # Clean runs through the glitch, and with ready falling and rising again
+    cases["glitch_clean"] = glitch(phi1, phi2, ready)
+    first1, first2 = run_pulses(8)
+    ready_fall = first2[-1][1] + 1000
+    second1, second2 = run_pulses(6, start=ready_fall + 920 * NS)
+    cases["glitch_ready_falls"] = glitch(first1 + second1, first2 + second2,
+                                         Trace().step(150 * NS, VDD).step(ready_fall, 0.0)
+                                         .step(ready_fall + 900 * NS, VDD), end=second2[-1][1] + 30 * NS)
+
+    # A phi1 pulse cut to 30% after the glitch, and phases that stop under ready
+    rise = phi1[6][0]
+    runt = 3 * (phi1[0][1] - phi1[0][0]) // 10
+    cases["glitch_runt"] = glitch(phi1[:6] + [(rise, rise + runt)] + phi1[7:], phi2, ready)
+    cases["glitch_phases_stop"] = glitch(phi1[:8], phi2[:9], ready)
+
+    # Records cut short or damaged
+    cases["glitch_short"] = glitch(phi1, phi2, ready, end=1090 * NS)
+    clean = cases["glitch_clean"]
+    lines = clean.splitlines()
+    cases["glitch_cut_midline"] = "\n".join(lines[:-1] + [" ".join(lines[-1].split()[:2])])
+    cases["glitch_garbled_word"] = replace_field(clean, len(lines) // 2, 2, "1.2e+0x")
+    return cases
+
+
+class Supply:
+    """Supply that ramps linearly from 0 to VDD."""
+
+    def __init__(self, ramp):
+        self.ramp = ramp
+
+    def points(self):
+        return [(0, 0.0), (self.ramp, VDD)]
+
+
+class Scaled:
+    """A trace that swings to the instantaneous supply rather than to VDD."""
+
+    def __init__(self, trace, supply):
+        self.trace, self.supply = trace, supply
+
+    def points(self):
+        own, rail = self.trace.points(), self.supply.points()
+        times = sorted({at for at, _ in own} | {at for at, _ in rail})
+        levels = np.interp(times, *zip(*own)) * np.interp(times, *zip(*rail)) / VDD
+        return list(zip(times, levels))
+
+
+RAMP = 2 * US
+
+
+def ramp_run(ready_at, cycles):
+    """A run 20 ns after ready: a wider first phi2 pulse released by hold, then cycles, and the next phi1 rise."""
+    width = (SETTLED[0] - SETTLED[1] - SETTLED[2]) // 2
+    first = (ready_at + 20 * NS, ready_at + 20 * NS + width + 3750)
+    phi1, phi2, next_rise = phase_pulses(first[1] + SETTLED[2], cycles)
+    return phi1, [first] + phi2, next_rise
+
+
+def ramp(phi1, phi2, ready, final_rise, end=None, drop=()):
+    """A record over a supply ramp of 2 us with en tied to the supply, every signal swinging to it."""
+    supply = Supply(RAMP)
+    phi1 = Trace().pulses(sorted(phi1))
+    if final_rise is not None:
+        phi1.step(final_rise, VDD)
+    traces = (Trace(VDD), phi1, Trace().pulses(sorted(phi2)), ready)
+    signals = [(name, Scaled(trace, supply)) for name, trace in zip(NAMES, traces)]
+    if "vdd" not in drop:
+        signals.append(("v(vdd)", supply))
+    return render(signals, end or final_rise + 30 * NS)
+
+
+def ramp_cases():
+    cases = {}
+
+    # Ready at 1.05 V, ten periods of 104 ns, then ten of 100 ns
+    periods = [104 * NS] * 10 + [100 * NS] * 10
+    dead12 = [2800 + 100 * step for step in range(20)]
+    dead21 = [5400 - 100 * step for step in range(20)]
+    for name, order in (("ramp_clean", 1), ("ramp_clean_reversed", -1)):
+        phi1, phi2, next_rise = ramp_run(1750 * NS, list(zip(periods, dead12[::order], dead21[::order])))
+        cases[name] = ramp(phi1, phi2, Trace().step(1750 * NS, VDD), next_rise)
+
+    # Ready at 0.48 V, which a fixed threshold of 0.6 V would never see
+    phi1, phi2, next_rise = ramp_run(800 * NS, [SETTLED] * 12)
+    cases["ramp_ready_low"] = ramp(phi1, phi2, Trace().step(800 * NS, VDD), next_rise)
+
+    # Ready rises, falls after a clean stop, and rises again after a fresh count
+    first1, first2, _ = ramp_run(1750 * NS, [SETTLED] * 12)
+    ready_fall = first2[-1][1] + 1000
+    second1, second2, next_rise = ramp_run(ready_fall + 900 * NS, [SETTLED] * 12)
+    ready = Trace().step(1750 * NS, VDD).step(ready_fall, 0.0).step(ready_fall + 900 * NS, VDD)
+    cases["ramp_ready_twice"] = ramp(first1 + second1, first2 + second2, ready, next_rise)
+
+    # Overlap in the first cycle after ready, and in the last
+    settled = [SETTLED] * 12
+    ready = Trace().step(1750 * NS, VDD)
+    for name, index, cycle in (("ramp_overlap_first", 0, (100 * NS, -2000, 4500)),
+                               ("ramp_overlap_last", 11, (100 * NS, 3000, -2000))):
+        cycles = list(settled)
+        cycles[index] = cycle
+        phi1, phi2, next_rise = ramp_run(1750 * NS, cycles)
+        cases[name] = ramp(phi1, phi2, ready, next_rise)
+
+    # A phase pulse before ready, early on phi1 and late on phi2
+    phi1, phi2, next_rise = ramp_run(1750 * NS, settled)
+    cases["ramp_phi1_before_ready"] = ramp(phi1 + [(1200 * NS, 1240 * NS)], phi2, ready, next_rise)
+    cases["ramp_phi2_before_ready"] = ramp(phi1, phi2 + [(1700 * NS, 1740 * NS)], ready, next_rise)
+
+    # Nine periods after ready, phases that stop under ready, no supply column, ready that falls for good
+    short1, short2, short_rise = ramp_run(1750 * NS, [SETTLED] * 9)
+    cases["ramp_few_periods"] = ramp(short1, short2, ready, short_rise)
+    cases["ramp_phases_stop"] = ramp(phi1, phi2, ready, next_rise, end=next_rise + 500 * NS)
+    cases["ramp_no_supply"] = ramp(phi1, phi2, ready, next_rise, drop=("vdd",))
+    ready_fall = phi2[-1][1] + 1000
+    cases["ramp_ready_falls"] = ramp(phi1, phi2, Trace().step(1750 * NS, VDD).step(ready_fall, 0.0), None,
+                                     end=ready_fall + 200 * NS)
+
+    # Records cut short or damaged
+    clean = cases["ramp_clean"]
+    lines = clean.splitlines()
+    cases["ramp_cut_midline"] = "\n".join(lines[:-1] + [" ".join(lines[-1].split()[:2])])
+    cases["ramp_garbled_word"] = replace_field(clean, len(lines) // 2, 3, "1.2e+0x")
+    return cases
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
     folder.mkdir(parents=True, exist_ok=True)
-    cases = {**clock_cases(), **wake_cases(), **stop_cases()}
+    cases = {**clock_cases(), **wake_cases(), **stop_cases(), **glitch_cases(), **ramp_cases()}
     for name, text in cases.items():
         path = folder / f"{name}.txt"
         path.write_text(text)

@@ -74,12 +74,23 @@ everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the clock bench at the typical corner and prints its figures |
-| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make sim` | runs the clock bench once at typ (1.2 V, 27 C, no mismatch) on the drawn core and prints `freq_mhz`, `period_ns`, `dead12_ns` and `dead21_ns`, then the rows that this one run judges |
+| `make test` | runs the measurement and rule-script tests, draws the core, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the ring and the non-overlap generator into `build/layout/` |
+| `make rule-check` | measures LU.b and the spacing beside wide lines on both drawn blocks |
 
 `make rtl` builds the sequencer's co-simulation model and its cell netlist, which the benches use.
-The other make targets are characterisation sweeps whose results are recorded in
+The characterisation targets below run outside CI, and their results are recorded in
 `doc/design_notes.rst`.
+
+| Command | What it does |
+|---|---|
+| `make budget` | the ring's need for 10 MHz (`make ring-need`), the bias chain's delivery (`make chain`) and the predicted frequency error at the ten corner points |
+| `make trip` | the supply at which bias_ok rises on a 20 us ramp, at every corner |
+| `make fixed-compare` | the clock with the bias tuning and with vctrl held at its typical value, at the ten points |
+| `make crossings` | the bias chain and the clock at the crossings of the passive and transistor corners |
+| `make crossing-seeds` | the clock with 20 mismatch samples at slow_cold and fast_hot |
+| `make ring-sweep`, `make startup-check` | the ring alone against vctrl, supply and heat, and the start-up with en tied to vdd |
 
 ## Layout of the repository
 
@@ -87,9 +98,10 @@ The other make targets are characterisation sweeps whose results are recorded in
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and `clkgen.sp`, which connects them |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `benches/` | ngspice benches of the whole macro and of single blocks |
-| `clkgen/` | the period, dead-time, wake-up and stop measurement |
-| `scripts/` | synthesis of the sequencer and the script that types out its cell netlist |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | measurement tests, their synthetic cases and the planted faults |
-| `doc/` | design review and design notes |
+| `benches/` | ngspice benches of the whole macro and of the drawn blocks |
+| `characterisation/` | the budget, trip, crossing and fixed-bias benches and configurations, run by make targets outside CI |
+| `clkgen/` | the period, dead-time, wake-up, stop, glitch and ramp measurement |
+| `scripts/` | synthesis of the sequencer, the layout scripts of the drawn blocks, their pictures and the rule measurement |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `tests/` | measurement and rule-script tests, their synthetic cases and the planted faults |
+| `doc/` | design review, design notes and the layout pictures |

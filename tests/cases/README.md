@@ -14,6 +14,10 @@ A clean clock has a period of 100 ns with dead times of 3.0 ns (phi1 falling to 
 
 A stop record holds one run that the fall of en ends. en rises at 20 ns and ready at 150 ns. The first phi2 pulse starts at 170 ns and is 3.75 ns wider than the others, as when hold releases it, and settled cycles follow from 224.5 ns. en falls 30 ns after the sixth phi1 rise (0.7545 us) and the record ends 1.2 us later. In a clean stop, ready falls 1 ns after the last pulse ends. A runt lasts 30% of the 46.25 ns pulse width, and ready falls 1.5 ns before the runt ends.
 
+A glitch record holds the same run with a 5 ns low pulse of en from 0.7845 us, 60 ns after the sixth phi1 rise, and ends 0.865 us later, after fourteen cycles. In glitch_ready_falls, ready falls 1 ns after the eighth cycle ends and rises again 0.9 us later, the phases start again 20 ns after it with the wider phi2 pulse, and the record ends 30 ns after six more cycles.
+
+A ramp record adds the supply column `v(vdd)`, which rises linearly from 0 to 1.2 V over 2 us and then stays there. en is tied to the supply, and every other signal swings to the instantaneous supply, so its crossings lie at half of it. Unless its name says otherwise, ready rises at 1.75 us (1.05 V), the wider first phi2 pulse starts 20 ns later, twelve settled cycles follow, and the record ends 30 ns after the last phi1 rise.
+
 ## Records
 
 | Record | Content | Expected result |
@@ -58,3 +62,20 @@ A stop record holds one run that the fall of en ends. en rises at 20 ns and read
 | stop_short | a record that ends 0.5 us after en falls | fails |
 | stop_few_periods | en falls after two periods | fails |
 | stop_phases_stop | the phases stop 2.5 periods before en falls | fails |
+| glitch_clean | ready and the phases run on through the pulse | ready_falls 0, pulse_min_pct 100 |
+| glitch_ready_falls | ready falls after the pulse and rises again after a fresh count | ready_falls 1, pulse_min_pct 100 |
+| glitch_runt | the first phi1 pulse after the glitch cut to 30% | ready_falls 0, pulse_min_pct 30 |
+| glitch_phases_stop | the phases stop two cycles after the pulse while ready stays high | fails |
+| glitch_short | a record that ends three periods after the pulse | fails |
+| glitch_cut_midline, glitch_garbled_word | glitch_clean with its last line cut, or with a malformed number | fail |
+| ramp_clean | ten periods of 104 ns, then ten of 100 ns, dead12 rising from 2.8 to 4.7 ns and dead21 falling from 5.4 to 3.5 ns | ready_rises 1, vdd_at_ready 1.05 V, freq_first_mhz 9.615, freq_last_mhz 10, dead12 2.8 and 4.7 ns, dead21 3.5 and 5.4 ns |
+| ramp_clean_reversed | ramp_clean with the dead times in the opposite order | as ramp_clean |
+| ramp_ready_low | ready rises at 0.8 us, when the supply is 0.48 V | vdd_at_ready 0.48 V, 10 MHz |
+| ramp_ready_twice | ready falls after a clean stop and rises again 0.9 us later, with a fresh run | ready_rises 2, vdd_at_ready 1.05 V |
+| ramp_overlap_first, ramp_overlap_last | phi2 rises 2 ns before phi1 falls in the first cycle, or phi1 rises 2 ns before phi2 falls after the last | fail |
+| ramp_phi1_before_ready, ramp_phi2_before_ready | a phi1 pulse at 1.2 us, or a phi2 pulse at 1.7 us, while ready is low | fail |
+| ramp_few_periods | nine periods after ready | fails |
+| ramp_phases_stop | the phases stop 5 periods before the record ends, with ready high | fails |
+| ramp_no_supply | no supply column | fails |
+| ramp_ready_falls | ready falls after the last cycle and stays low | fails |
+| ramp_cut_midline, ramp_garbled_word | ramp_clean with its last line cut, or with a malformed number | fail |
