@@ -47,8 +47,10 @@ trip:
 	$(SIGNOFF) sim $(BUDGET) trip --corner typ,slow_cold,slow_hot,fast_cold,fast_hot
 
 # Run the bias chain and the clock at the crossings of the passive corners
+# The chain bench probes devices by their schematic names, so it runs on the schematic ring.
 crossings: rtl
-	$(SIGNOFF) sim characterisation/crossings.toml chain clock --at vdd=1.08,1.32
+	$(SIGNOFF) sim characterisation/crossings.toml chain --schematic --at vdd=1.08,1.32
+	$(SIGNOFF) sim characterisation/crossings.toml clock --at vdd=1.08,1.32
 
 # Run the clock with mismatch at the slow and fast extremes
 crossing-seeds: rtl
