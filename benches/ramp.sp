@@ -17,7 +17,7 @@ xdut vdd 0 en phi1 phi2 ready clkgen
 XC1 phi1 0 cap_cmim w=11.5u l=11.5u
 XC2 phi2 0 cap_cmim w=11.5u l=11.5u
 
-.tran 0.1n {ramp+3u} 0 0.2n uic
+.tran 0.1n {ramp+2u} 0 0.2n uic
 .save v(en) v(phi1) v(phi2) v(ready) v(vdd)
 
 .control

@@ -3,7 +3,7 @@ Drawn ring with the schematic monitor and scaler
 .include ../circuits/monitor.sp
 .include ../circuits/scaler.sp
 .include ../circuits/nonoverlap.sp
-.param vdd=1.2 tstop=3.5u
+.param vdd=1.2 tstop=2.4u
 
 * Supply ramp through the source resistance
 vsupply supply 0 pwl(0 0 10n {vdd})

@@ -423,7 +423,7 @@ falls under 100 mV, and a last search from that edge gave the present chain:
 
 This is ``make budget`` on the netlists with the bias NMOS at 4.6/4.2 um; it now stands at
 5.1/4.2 um, about 2% more current (below). The predicted error is -16.2 to +15.5%, over the ±12%
-at which the plan runs the whole macro. The macro was run anyway, because three recorded attempts
+at which the architecture (section Compensation) runs the whole macro. The macro was run anyway, because three recorded attempts
 had not closed the gap and the drawn core had to be judged.
 
 Frequency row still missed after four attempts
@@ -492,7 +492,8 @@ block only) gives:
    * - fast_hot
      - 0.30
 
-The plan asks for at most 1.05 V at slow_cold and about 0.8 V at fast_hot. The slow_cold end is
+The architecture (section Blocks, powerdown) asks for at most 1.05 V at slow_cold and about 0.8 V at
+fast_hot. The slow_cold end is
 held, but the monitor of the present chain conducts well below its threshold sum at the other
 corners, so the trip spreads 0.63 V instead of 0.21 V. A stronger sink raises the typ trip, but
 with a 0.15/20 um sink bias_ok did not rise at slow_cold, 1.08 V at all, a 0.15/28 um sink raised
@@ -525,3 +526,112 @@ the patched schematic no longer reached any simulation: dead12_typ read 3.997 ns
 place (``signoff run signoff/clkgen.toml --only faults``). The same slip is now planted where it
 still reaches the drawn core, in the macro's wiring, which connects the generator's vbp input to
 vss.
+
+Drawn blocks
+------------
+
+``make layout`` draws both blocks with the kit's PCells, one at a time, and straight wires. The ring
+(64.2 by 12.7 um, 816 um2 of area in LVS) folds its seventeen identical stages into two rows, stage 1
+and the buffer at one end and the bias NMOS, R_B and the diode at the other. The non-overlap
+generator (41.1 by 5.0 um, 204 um2) has two mirror-image halves about the clk inverter, with the
+drivers at the outer ends beside the phase pins. Both are clean in the kit's DRC and match their
+schematics in LVS (``signoff run signoff/ring.toml`` and ``signoff/nonoverlap.toml``). The planted
+layout fault drops the via that joins the rail devices' gates to the vbp strap, and LVS of the ring
+fails with it.
+
+``make rule-check`` measures the kit's two rules with the project's own script: the farthest part of
+an N+ area outside a well lies 7.13 um from a substrate tie in the ring and 4.20 um in the
+non-overlap generator (LU.b allows 20 um), and the least margin beside a wide Metal1 line is
+0.105 um in the ring and 0.130 um in the generator. Neither block has a wide line on Metal2 or above
+with a neighbour within twice its rule.
+
+An early version of the stage drew the rail device at 0.8 um and then 3.2 um width while the
+compensation moved, so the layout scripts take every size that the budget may still move (rail
+device, diode, bias NMOS, R_B, node loads) from named constants, and the bias branch sits at the
+end of the ring where a change of its size moves nothing in the rows.
+
+Crossings of the passive corners
+--------------------------------
+
+``make crossings`` runs the chain (on the schematic ring, whose device names it probes) and the
+clock (on the drawn core) with the transistor corners against the opposite resistor and capacitor
+corners, at both supply ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Clock at 1.08 / 1.32 V (MHz)
+     - Bias current at 1.08 / 1.32 V (uA)
+     - Least margin at 1.08 / 1.32 V (mV)
+   * - ss, bcs, -40 C
+     - 10.98 / 11.29
+     - 9.07 / 10.41
+     - 79 / 269
+   * - ss, bcs, 125 C
+     - 10.03 / 10.61
+     - 8.20 / 9.75
+     - 61 / 234
+   * - ff, wcs, -40 C
+     - 8.69 / 7.40
+     - 5.55 / 4.83
+     - 217 / 127
+   * - ff, wcs, 125 C
+     - 9.08 / 8.58
+     - 5.92 / 6.10
+     - 138 / 88
+
+The locked corners pair wcs with ss, and the chain leans on that pairing: the bias current follows
+1/R_B and the tap's rppd part, so at ff with wcs the current falls to 4.8 uA and the clock to
+7.40 MHz (-26%) at -40 C, 1.32 V, and at ss with bcs the bias NMOS keeps only 61 mV of margin at
+125 C, 1.08 V. Both cases are listed in ``signoff/pending`` (item crossings). A chain whose bias
+current does not follow one resistor's corner is the mend, and it belongs to the same open route
+as the frequency row.
+
+Mismatch at the extreme corners
+-------------------------------
+
+``make crossing-seeds`` runs the clock on the drawn core with 20 mismatch samples at slow_cold and at
+fast_hot (fixed seeds). The frequency spreads 8.16 to 9.27 MHz at slow_cold (3.0% sigma about
+8.73 MHz) and 10.76 to 11.65 MHz at fast_hot (1.9% sigma), so 5 of the 40 samples leave 8.5 to
+11.5 MHz. The dead time stays within 3.17 to 5.18 ns. At typ the 20 samples of row freq_mismatch
+span 9.07 to 9.95 MHz. The architecture (section Budgets) gives the shared chain 0.7% sigma; the searched chain runs its
+common-source NMOS at 2.4/0.51 um and its sensing NMOS at 0.4/1.6 um, whose offsets reach the
+current through the chain's gain of about 4.5. Larger devices at the same current density are the
+mend, and they move the budget, so they wait for the next pass of the compensation. The case is
+listed in ``signoff/pending`` (item mismatch_extremes).
+
+Slow supply ramp at typ and at the extreme corners
+--------------------------------------------------
+
+The ramp bench raises the supply from 0 to its corner value in 20 us with en tied to it through
+1 kOhm. At typ (``signoff run signoff/clkgen.toml``) ready rises once, at 0.756 V, and the frequency
+moves from 8.56 MHz over the first ten periods after ready to 9.61 MHz at the end of the record,
+12% in all, while the supply climbs the last 0.44 V. The first periods carry up to 6.09 ns of dead
+time, so rows ramp_ready_supply and ramp_dead21 miss with the trip where it is.
+
+Outside CI (``signoff sim signoff/clkgen.toml ramp --corner slow_cold,fast_hot``): at fast_hot ready
+rises once, at 0.73 V, and the frequency moves from 10.38 to 11.26 MHz (8%). At slow_cold ready
+rises twice, first at 0.50 V. The co-simulated sequencer senses its inputs at half the final supply
+and drives its outputs to the final supply, so below about 0.6 V its timing is not the cell
+netlist's, and this run does not tell whether the silicon would raise ready twice. The case waits
+for a trip that holds the sequencer in reset up to about 1.0 V at every corner, which removes the
+question; it is listed with row ramp_ready_supply.
+
+Run time of the drawn core
+--------------------------
+
+One extracted clock run at slow_cold, 1.08 V (``signoff sim signoff/clkgen.toml clock --corner
+slow_cold --samples 0 --at vdd=1.08``, timed with ``/usr/bin/time``) took 92 s of wall time and 83 s
+of one core, against 70 s for the first cut's schematic run at the same corner.
+
+``.ci/run`` on a clean clone of commit 10427bd with an empty HOME, held to two cores with
+``taskset -c 0,1``, took 72 minutes (4,329 s, 134 CPU-minutes) and exited 0 with SIGNOFF OPEN on
+clkgen and ring and SIGNOFF PASS on nonoverlap. Of that, the spec rows of clkgen took 57 minutes,
+its fault 1.5 minutes, the ring's configuration 10.5 minutes (DRC 110 s) and the non-overlap
+generator's 5 minutes. The other processes of the machine ran on its other cores during that run.
+The savings came from aiming the delay-chain fault at its one-corner row (one run instead of ten),
+moving the fixed-vctrl comparison to ``make fixed-compare`` and placing the glitch of row
+glitch_ready once. The next commits shorten the ring bench to 2.4 us, the wake bench to 3.6 us and
+the ramp bench's record after the ramp to 2 us, which the figures allow; their two-core time was not
+measured.

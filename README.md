@@ -27,44 +27,64 @@ The macro wakes from power-down to valid phases within 1.5 us.
 
 ## Results
 
-The table is spec/table.md of the sign-off run `signoff run signoff/clkgen.toml` on commit becc4cc,
-2026-12-25, which ended in SIGNOFF OPEN. All figures are on schematic netlists; none is signed off.
-Every row that is missed or not measured is listed, with its reason, in `signoff/pending`. The wake
-row has figures at four corners (0.76 us at fast_hot to 1.595 us at slow_hot) and none at fast_cold,
-where the dead time after ready is 2.18 ns, so the run gives it no single worst figure.
+The table is spec/table.md of the sign-off run `signoff run signoff/clkgen.toml` that `.ci/run` made
+on a clean clone of commit 10427bd, 2026-12-25, which ended in SIGNOFF OPEN. The ring and the
+non-overlap generator are simulated from their extracted layouts with the schematic monitor, scaler
+and power-down block (the run notes the schematic blocks); signoff's status column calls such a
+mixed netlist "schematic". Every row that is missed or not measured is listed, with its reason, in
+`signoff/pending`, and none is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency, typical corner | at least 8.5, at most 11.5 | 10.125 | MHz | typ | 10.125 | 10.125 | met on the schematic |
-| Frequency, every corner at 1.08 and 1.32 V | at least 8.5, at most 11.5 | 16.546 | MHz | fast_cold vdd=1.32 | 6.4723 | 16.546 | missed on the schematic |
-| Frequency within 10%, every corner at 1.08 and 1.32 V | at least 9, at most 11 | 16.546 | MHz | fast_cold vdd=1.32 | 6.4723 | 16.546 | missed on the schematic (stretch) |
-| Frequency, mismatch at the typical corner | at least 8.5, at most 11.5 | 10.25 | MHz | typ sample 14 | 10.052 | 10.25 | met on the schematic |
-| Dead time, phi1 falling to phi2 rising | at least 2.5, at most 6 | 2.1776 | ns | fast_cold vdd=1.32 | 2.1776 | 5.7287 | missed on the schematic |
-| Dead time, phi2 falling to phi1 rising | at least 2.5, at most 6 | 2.1968 | ns | fast_cold vdd=1.32 | 2.1968 | 5.8224 | missed on the schematic |
-| Dead time phi1 to phi2, mismatch at the typical corner | at least 2.5, at most 6 | 3.4989 | ns | typ sample 8 | 3.4989 | 3.716 | met on the schematic |
-| Dead time phi2 to phi1, mismatch at the typical corner | at least 2.5, at most 6 | 3.5042 | ns | typ sample 3 | 3.5042 | 3.8336 | met on the schematic |
-| Wake-up, enable to ready with settled frequency | at most 1.5 |  | us |  |  |  | not measured |
-| Frequency after a supply ramp with enable high | at least 8.5, at most 11.5 | 16.545 | MHz | fast_cold | 6.4727 | 16.545 | missed on the schematic |
-| Power-down supply current, 125 C fast corner | at most 1000 | 497.21 | nA | fast_hot | 497.21 | 497.21 | met on the schematic |
-| Power-down supply current within 100 nA, 125 C fast corner | at most 100 | 497.21 | nA | fast_hot | 497.21 | 497.21 | missed on the schematic (stretch) |
-| Active supply current, 1.2 V and 27 C, 200 fF on each phase | at most 120 | 58.041 | uA | typ | 58.041 | 58.041 | met on the schematic |
+| Frequency, typical corner | at least 8.5, at most 11.5 | 9.6062 | MHz | typ | 9.6062 | 9.6062 | met on the schematic |
+| Frequency, every corner at 1.08 and 1.32 V | at least 8.5, at most 11.5 | 8.3054 | MHz | slow_hot vdd=1.08 | 8.3054 | 11.525 | missed on the schematic |
+| Frequency within 10%, every corner at 1.08 and 1.32 V | at least 9, at most 11 | 8.3054 | MHz | slow_hot vdd=1.08 | 8.3054 | 11.525 | missed on the schematic (stretch) |
+| Frequency, mismatch at the typical corner | at least 8.5, at most 11.5 | 9.0312 | MHz | typ sample 8 | 9.0312 | 10.069 | met on the schematic |
+| Dead time, phi1 falling to phi2 rising | at least 2.5, at most 6 | 3.2814 | ns | fast_hot vdd=1.32 | 3.2814 | 4.9003 | met on the schematic |
+| Dead time, phi2 falling to phi1 rising | at least 2.5, at most 6 | 5.1268 | ns | slow_hot vdd=1.08 | 3.3926 | 5.1268 | met on the schematic |
+| Dead time phi1 to phi2, mismatch at the typical corner | at least 2.5, at most 6 | 3.7948 | ns | typ sample 3 | 3.7948 | 4.1696 | met on the schematic |
+| Dead time phi2 to phi1, mismatch at the typical corner | at least 2.5, at most 6 | 3.9799 | ns | typ sample 7 | 3.9799 | 4.5018 | met on the schematic |
+| Wake-up, enable to ready with settled frequency | at most 1.5 | 1.48 | us | slow_cold | 0.97488 | 1.48 | met on the schematic |
+| Frequency after a supply ramp with enable high | at least 8.5, at most 11.5 | 8.3068 | MHz | slow_hot | 8.3068 | 11.346 | missed on the schematic |
+| Power-down supply current, 125 C fast corner | at most 1000 | 832.42 | nA | fast_hot | 832.42 | 832.42 | met on the schematic |
+| Power-down supply current within 100 nA, 125 C fast corner | at most 100 | 832.42 | nA | fast_hot | 832.42 | 832.42 | missed on the schematic (stretch) |
+| Active supply current, 1.2 V and 27 C, 200 fF on each phase | at most 120 | 54.519 | uA | typ | 54.519 | 54.519 | met on the schematic |
 | Model frequency against transistors | at most 2 |  | % |  |  |  | not measured |
 | Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
 | Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
-| Frequency with vctrl held at its typical value, every corner at 1.08 and 1.32 V | no limit | 9.7488 | MHz | typ vdd=1.08 | 7.4087 | 14.7 | measured on the schematic (stretch) |
-| Wake-up after a 10 or 20 ns dip of en late in the count, valid phases only | at most 1.5 | 1.1759 | us | slow_cold dip_width=10n | 0.80659 | 1.1759 | met on the schematic |
-| Wake-up when en rises again just after the stop, valid phases only | at most 1.5 | 1.111 | us | slow_cold | 0.75436 | 1.111 | met on the schematic |
-| Narrowest phase pulse through a stop, against the median pulse | at least 90 | 99.985 | % | typ stop_at=1.925u | 99.985 | 99.991 | met on the schematic |
-| Periods from en falling to ready falling | at most 4 | 2.8429 |  | typ stop_at=1.975u | 2.096 | 2.8429 | met on the schematic |
-| Dead time, phi1 falling to phi2 rising, typical corner | at least 2.5, at most 6 | 3.62 | ns | typ | 3.62 | 3.6228 | met on the schematic |
+| Wake-up after a 10 or 20 ns dip of en late in the count, valid phases only | at most 1.5 | 1.4788 | us | slow_cold dip_width=20n | 0.97105 | 1.4788 | met on the schematic |
+| Wake-up when en rises again just after the stop, valid phases only | at most 1.5 | 1.4789 | us | slow_cold | 0.9744 | 1.4789 | met on the schematic |
+| Narrowest phase pulse through a stop, against the median pulse | at least 90 | 99.978 | % | typ stop_at=1.9u | 99.978 | 99.98 | met on the schematic |
+| Periods from en falling to ready falling | at most 4 | 3.9428 |  | typ stop_at=1.975u | 3.1829 | 3.9428 | met on the schematic |
+| Falls of ready after a 5 ns low pulse of en across a clk edge | at most 0 | 0 |  | typ glitch_lead=2.5n | 0 | 0 | met on the schematic |
+| Narrowest phase pulse through a 5 ns low pulse of en, against the median pulse | at least 90 | 99.974 | % | typ glitch_lead=2.5n | 99.974 | 99.974 | met on the schematic |
+| Rises of ready on a 20 us supply ramp with en tied to vdd | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
+| Supply when ready rises on a 20 us supply ramp with en tied to vdd | at least 1 | 0.75595 | V | typ | 0.75595 | 0.75595 | missed on the schematic |
+| Dead time, phi1 falling to phi2 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 5.9412 | ns | typ | 3.9356 | 5.9412 | met on the schematic |
+| Dead time, phi2 falling to phi1 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 6.0936 | ns | typ | 4.1621 | 6.0936 | missed on the schematic |
+| Dead time, phi1 falling to phi2 rising, typical corner | at least 2.5, at most 6 | 3.9677 | ns | typ | 3.9677 | 3.9693 | met on the schematic |
 
-The monitor's benefit is not shown yet. With vctrl held at its typical value (row "Frequency with
-vctrl held", bench `fixed`) the frequency spans 7.41 to 14.70 MHz over the corners and supplies; with
-the bias tuning it spans 6.47 to 16.55 MHz, because the scaler's common-source device is in triode
-(see the design notes, "Scaler gain lost in a triode common-source device").
+The drawn blocks have their own configurations. `signoff run signoff/nonoverlap.toml` ends in SIGNOFF
+PASS (dead time 3.28 to 5.15 ns over the ten points, zero DRC errors, LVS match), and
+`signoff run signoff/ring.toml` is clean in DRC and LVS and catches the dropped vbp via, while its
+frequency row misses as row freq does (8.29 MHz at slow_hot, 1.08 V).
+
+The bias tuning narrows the corner spread of the clock from 6.77 to 12.50 MHz with vctrl held at its
+typical value to 8.31 to 11.53 MHz (`make fixed-compare`, on the drawn core at the five corners and
+both supply ends). That is still 1.39 from the slowest to the fastest point, where ±15% allows
+1.35, so row freq stays open; the design notes give the budget, four attempts and the analysis.
+
+bias_ok, the sequencer's reset, rises only when a copy of the monitor current exceeds a sink, so it
+acts as a brown-out trip that follows the thresholds rather than a fixed voltage. On a 20 us ramp
+(`make trip`) it trips at 0.93 V at slow_cold, 0.68 V at typ and 0.30 V at fast_hot. A trip near 0.8 V
+at fast_hot, and ready at 1.0 V or more on the typical ramp, are not reached yet.
+
+![Ring oscillator layout](doc/ring.png)
+
+![Non-overlap generator layout](doc/nonoverlap.png)
 
 ## Using the project
 
