@@ -13,6 +13,9 @@ all: rtl
 rtl: sequencer
 
 include Makefile.sequencer
+include Makefile.flow
+include Makefile.logic
+include Makefile.datasheet
 
 # Run the clock bench once at typical
 sim: rtl layout

@@ -14,9 +14,9 @@ Vstart start vss PWL(0 {vdd} 1n {vdd} 1.1n 0)
 astart [bias_ok_d start_d] reset_d sequencer_start
 
 * Run the logic in Icarus
-* The output delay stands for the clock-to-output time of the kit flops, so at the typical
-* corner this view switches within 30 ps of the cell netlist.
-.model sequencer_logic d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=250p)
+* The output delay stands for the placed block's clock tree and clock-to-output time, so at the
+* typical corner this view switches within 20 ps of the placed netlist.
+.model sequencer_logic d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=400p)
 alogic [clk_d en_rx_d reset_d] [run_d ready_d] sequencer_logic
 
 * Drive the outputs
@@ -25,9 +25,9 @@ adrive [run_d ready_d] [%vd(run_logic vss) %vd(ready_logic vss)] sequencer_drive
 xbuffer_run run run_logic vdd vss sg13g2_buf_1
 xbuffer_ready ready ready_logic vdd vss sg13g2_buf_1
 
-* Load the inputs as the cell netlist does
-Cclk clk vss 19.4f ; seven flop clock pins
-Cen en_rx vss 1.4f ; one flop data pin
-Cbias bias_ok vss 35.6f ; seven flop reset pins
+* Load the inputs as the placed block does
+Cclk clk vss 5.5f ; clock-tree root buffer and its wire in the placed block
+Cen en_rx vss 3.5f ; input buffer and its wire in the placed block
+Cbias bias_ok vss 2.7f ; input buffer and its wire in the placed block
 
 .ends sequencer

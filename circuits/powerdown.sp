@@ -25,11 +25,11 @@ xlatch_down_bias_ok nn1 bias_ok vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p 
 xsleep_up sleep sleep_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives every sleep gate
 xsleep_down sleep sleep_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives every sleep gate
 
-* hold = not (sleep_b and run)
+* hold = not (sleep_b and ready)
 xhold_up_sleep hold sleep_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND2 pull-up
-xhold_up_run hold run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND2 pull-up
+xhold_up_ready hold ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND2 pull-up
 xhold_down_sleep hold sleep_b nn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, twice the width
-xhold_down_run nn2 run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, twice the width
+xhold_down_ready nn2 ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair, twice the width
 
 * bias_ok: a copy of the monitor current against a small sink
 xcopy nb vgp vdd vdd sg13_lv_pmos w=12.8u l=13.8u ng=2 as=2.18p ad=2.18p ps=14.2u pd=14.2u ; full copy of xsense_p, so the trip sits near 1.0 V at slow_cold

@@ -503,6 +503,19 @@ slow_cold wake-up is 1.480 us. The sink is therefore set for the
 slow_cold end, and the row ramp_ready_supply (ready at 1.0 V or more on a 20 us ramp at typ) stays
 in ``signoff/pending``.
 
+The four sinks above are the recorded attempts at the trip (0.15/20, 0.15/28, 0.15/36 and
+0.15/40 um). Each stronger sink moves the trip up by about the same step at every corner, because
+the copy current starts at the sum of the two thresholds and the sink only adds a fixed overdrive to
+it. Row ramp_ready_supply needs bias_ok at 0.93 V or more at typ, since ready follows bias_ok by the
+bias start-up and eleven periods (about 66 mV of a 20 us ramp). Row wake needs the trip at about
+1.0 V or less at slow_cold, where bias_ok already rises late at 1.08 V. The threshold sum is
+0.25 V higher at slow_cold than at typ (0.93 against 0.68 V of trip), so a trip that follows the
+thresholds would have to spread by 70 mV or less between the two corners, and no sink of this kind
+can do it. Meeting the row needs a trip from a reference that does not follow the thresholds, such as
+a bandgap comparator, which is outside the present architecture. Row ramp_dead21 (6.09 ns on the
+first periods after ready) misses for the same reason, because the ring and the delay cells still run
+slow at 0.76 V. Both rows stay in ``signoff/pending`` with their figures.
+
 Stop filter latency
 -------------------
 
@@ -635,3 +648,92 @@ moving the fixed-vctrl comparison to ``make fixed-compare`` and placing the glit
 glitch_ready once. The next commits shorten the ring bench to 2.4 us, the wake bench to 3.6 us and
 the ramp bench's record after the ramp to 2 us, which the figures allow; their two-core time was not
 measured.
+
+Race of en against the edge that ends the count
+-----------------------------------------------
+
+The first thousand-cycle run of the real-number model (``signoff sim signoff/clkgen.toml model
+--corner typ``) counted two failing cycles, each with a phi2 pulse of 0.2 to 0.5 ns. In both, en fell
+less than 1.4 ns before the clk edge that completed the count. run and ready were one flop, and the
+power-down block slept whenever en_rx and run were both low. So the fall of en started a sleep, the
+edge then raised run and released the phases, and the sleep that followed cut the first phi2 pulse.
+A transistor run at typ (the clock bench with en falling at 1239.0, 1239.6 and 1240.2 ns, around the
+edge at about 1240.5 ns) showed the same race at the 1239.6 ns point as a 0.15 ns pulse on ready and
+on run, which the hold gate happened to swallow, with a full power-down after it.
+
+ready is now a flop of its own that gates the phases (hold = sleep or not ready), and run rises at
+the edge after the first synchronised high sample of en and stays high through the count and while
+ready is high. The power-down block sleeps only while en and run are both low, so once the count has
+begun a fall of en is left to the synchronous stop. The same three transistor points now give a clean
+ready at 1241.8 ns and running phases, with no sleep. The model's thousand cycles give no failure at
+any corner, and the logic bench has a case of its own for the race (en falling at 27 offsets
+around the edge). With the earlier logic the logic bench counts failures in that case, and the
+model counts two failing cycles at typ. A dip of en during the count that an edge samples now
+restarts the count without a power-down if en is back by the time run falls.
+
+Real-number model
+-----------------
+
+``model/clkgen_model.sv`` models the macro at its pins, with the sequencer's own RTL inside. Its
+parameters come from two block runs at the corner under test, made by the model bench
+(``scripts/model_bench.py``) through the corner's header and the cells' netlist that signoff gives:
+``benches/model_core.sp`` (the drawn ring and non-overlap generator, biased by the schematic monitor
+and scaler and loaded as in the macro) gives the period, duty, the ring's start after bias_ok, the
+clock-to-phase delays and both dead times. ``benches/model_bias.sp`` (power-down block, monitor and
+scaler) gives the bias start-up from sleep falling to bias_ok, and the delays from en falling to
+sleep and to bias_ok falling. The bench then runs one transistor clock run of the whole macro at the
+same corner and compares the frequencies.
+
+``signoff sim signoff/clkgen.toml model --samples 0 -j 4`` on the present circuits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model frequency (MHz)
+     - Error against transistors (%)
+     - Dead times (ns)
+     - Wake-up (us)
+   * - typ
+     - 9.597
+     - 0.10
+     - 3.96 / 4.19
+     - 1.243
+   * - slow_cold
+     - 8.767
+     - 0.08
+     - 4.63 / 4.78
+     - 1.499
+   * - slow_hot
+     - 8.297
+     - 0.10
+     - 4.89 / 5.12
+     - 1.480
+   * - fast_cold
+     - 10.966
+     - 0.14
+     - 3.32 / 3.47
+     - 1.053
+   * - fast_hot
+     - 11.249
+     - 0.11
+     - 3.28 / 3.40
+     - 1.037
+
+The model's wake-up is the bias start-up, the ring's start and eleven periods. It leaves out the
+settling of vctrl during the first periods, which the transistor wake-up row includes.
+The thousand sleep and wake cycles (en high and low for 20 ns to 5 us, evenly on a log scale, with
+the fixed seed CYCLE_SEED) took 0.07 s of wall time in Icarus at typ and found no overlap, runt, dead
+time outside 2.5 to 6 ns or wake-up over 1.5 us at any corner. With the monitor mirror at twice its
+ratio (the planted fault) the model runs at 5.57 MHz at typ, 0.08% from the transistors, and 488 of
+the cycles fail.
+
+Buffer of the ready pin
+-----------------------
+
+hold took ready from the pin, so a load on the pin slowed the stop of the phases (design review,
+case L3). The ready pin now has its own sg13g2_buf_1 from vdd, and hold and the clamp take ready
+ahead of it. The first active run at fast_hot with the buffer (``signoff sim signoff/clkgen.toml
+active --corner fast_hot``, outside the row's corner) stopped at 2.31 us with "Timestep too small"
+on vdd, with nothing but the buffer's own output on the pin. With a 5 fF wire estimate on the pin
+the run completes (72.4 uA), as it did without the buffer, and typ reads 55.1 uA.

@@ -18,6 +18,7 @@ module sequencer (
     logic       enable_held;
     logic [2:0] count;
     logic       counting;
+    logic       ready_next;
 
     // Synchronise the enable and keep its previous sample
     always_ff @(posedge clk or negedge bias_ok) begin
@@ -33,23 +34,26 @@ module sequencer (
     end
 
     // Stop only on two successive low samples
-    // A glitch of en shorter than a period gives at most one low sample, so run holds through it.
+    // A glitch of en shorter than a period gives at most one low sample, so ready holds through it.
     assign enable_held = enable_sync || enable_last;
 
-    // Count eight edges, then hold run until the enable stays low
-    assign counting = enable_sync && !run;
+    // Count eight edges, then hold ready until the enable stays low
+    assign counting = enable_sync && !ready;
+    assign ready_next = ready ? enable_held : enable_sync && count == LAST_COUNT;
 
+    // Keep run high from the first high sample to the stop
+    // The power-down block sleeps only while both en and run are low. Because run rises with the
+    // first sample, a fall of en late in the count cannot race the edge that raises ready.
     always_ff @(posedge clk or negedge bias_ok) begin
         if (!bias_ok) begin
             count <= '0;
+            ready <= 1'b0;
             run   <= 1'b0;
         end else begin
             count <= counting ? count + 3'd1 : '0;
-            run   <= run ? enable_held : enable_sync && count == LAST_COUNT;
+            ready <= ready_next;
+            run   <= ready_next || enable_sync;
         end
     end
-
-    // Drive ready from the run flop
-    assign ready = run;
 
 endmodule

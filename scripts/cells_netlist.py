@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Generates the SPICE cell netlist of the sequencer from its Yosys netlist.
+"""Generates the SPICE cell netlist of the sequencer from its routed netlist.
 
-The output is a subcircuit of kit cells, with vdd and vss ahead of the logic's ports and a
-sg13g2_buf_1 on every output, like the co-simulation view. It is a build product and is never
-edited by hand.
+The output is a subcircuit of kit cells, filler included, with vdd and vss ahead of the logic's
+ports in the order of the co-simulation view. It is a build product and is never edited by hand.
 """
 
 import argparse
@@ -11,7 +10,6 @@ import re
 import sys
 from pathlib import Path
 
-BUFFER = "sg13g2_buf_1"
 TIE = {0: ("sg13g2_tielo", "L_LO"), 1: ("sg13g2_tiehi", "L_HI")}
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\d+'[sS]?[bBhHdDoO][0-9a-fA-FxXzZ_?]+|\d+|\S")
@@ -204,6 +202,25 @@ def instance_name(instance):
     return f"x{spice_name(instance)}"
 
 
+def subcircuit_ports(path, module):
+    """The port order of the module's subcircuit in another SPICE file."""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == module:
+            if words[2:4] != list(SUPPLIES.values()):
+                raise NetlistError(f"{path} does not begin the ports of {module} with vdd vss")
+            return words[4:]
+    raise NetlistError(f"{path} has no subcircuit {module}")
+
+
+def reorder(ports, order):
+    """The ports in the given order, which must name each exactly once."""
+    directions = dict(ports)
+    if sorted(order) != sorted(directions):
+        raise NetlistError(f"the ports {' '.join(sorted(directions))} differ from {' '.join(order)}")
+    return [(port, directions[port]) for port in order]
+
+
 def build(module, ports, instances, assigns, cells, outputs):
     port_names = [port for port, _ in ports]
     inputs = [port for port, direction in ports if direction == "input"]
@@ -241,16 +258,12 @@ def build(module, ports, instances, assigns, cells, outputs):
         if root in inputs and root in constants:
             raise NetlistError(f"input {root} is tied to a constant")
 
-    # Name every group, keeping the output ports for the buffers
+    # Name every group, after its port where it holds one
     names, taken = {}, set(SUPPLIES.values())
+    port_keys = {port.lower() for port in port_names}
     for root in sorted(groups, key=preference):
-        if root in inputs:
-            name = root
-        elif root in driven:
-            name = f"{root}_logic"
-        else:
-            name = spice_name(root)
-        if name.lower() in taken or root not in inputs and name.lower() in {port.lower() for port in port_names}:
+        name = root if root in port_names else spice_name(root)
+        if name.lower() in taken or root not in port_names and name.lower() in port_keys:
             raise NetlistError(f"net '{root}' maps to the name '{name}', which is taken")
         taken.add(name.lower())
         names[root] = name
@@ -304,32 +317,33 @@ def build(module, ports, instances, assigns, cells, outputs):
             raise NetlistError(f"the tie cell x{net} has the name of a cell of the logic")
         lines.append(f"x{net} {net} vdd vss {cell}")
 
-    # Buffer every output
-    if cells.get(BUFFER) != ["X", "A", "VDD", "VSS"]:
-        raise NetlistError(f"the kit has no {BUFFER} with ports X A VDD VSS")
+    # Refuse outputs that no cell drives
     for port in driven:
-        if f"xbuffer_{port}".lower() in instance_names:
-            raise NetlistError(f"the buffer xbuffer_{port} has the name of a cell of the logic")
-        lines.append(f"xbuffer_{port} {port} {node(port)} vdd vss {BUFFER}")
+        if node(port) != port:
+            raise NetlistError(f"output {port} shares its net with {node(port)}")
+        if port not in loaded:
+            raise NetlistError(f"output {port} reaches no cell")
 
     for port in inputs:
         if port not in loaded and not any(nets.find(port) == nets.find(other) for other in driven):
             print(f"cells_netlist: note: input {port} reaches no cell", file=sys.stderr)
     header = f".subckt {module} vdd vss {' '.join(port_names)}"
-    return header, lines, len(instances) + len(ties) + len(driven)
+    return header, lines, len(instances) + len(ties)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("netlist", type=Path, help="Yosys netlist (write_verilog -noattr)")
+    parser.add_argument("netlist", type=Path, help="routed netlist from OpenROAD's write_verilog")
     parser.add_argument("output", type=Path, help="SPICE subcircuit to write")
     parser.add_argument("--spice", type=Path, required=True, help="the kit's standard-cell SPICE library")
     parser.add_argument("--liberty", type=Path, required=True, help="Liberty file that gives pin directions")
+    parser.add_argument("--ports-like", type=Path, required=True, help="SPICE file whose subcircuit sets the port order")
     arguments = parser.parse_args()
 
     try:
         print(f"cells_netlist: reading {arguments.netlist}")
         module, ports, instances, assigns = read_module(arguments.netlist)
+        ports = reorder(ports, subcircuit_ports(arguments.ports_like, module))
         cells = kit_ports(arguments.spice)
         outputs = liberty_outputs(arguments.liberty)
         if not cells or not outputs:

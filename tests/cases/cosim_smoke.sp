@@ -31,6 +31,7 @@ let vdd_half = vdd_full / 2
 
 * Preset every measure so that one which finds nothing fails its check
 let t_edge8 = -1
+let t_edge_run = -1
 let t_stop = -1
 let t_ready_rise = -1
 let t_ready_fall = -1
@@ -43,11 +44,12 @@ let run_high_min = -1e3
 let ready_low_max = 1e3
 let run_low_max = 1e3
 
-* Find the eighth counted edge and the edge that reads the stop
+* Find the edge that raises run, the eighth counted edge and the edge that reads the stop
 * bias_ok releases the reset at 100 ns, the enable passes the synchroniser on the edges at
-* 125 and 225 ns, so the edges from 325 ns on are counted: the eighth is the eleventh rising
-* edge (1025 ns). The enable falls at 2 us and is read low through the synchroniser on the
+* 125 and 225 ns, so run rises at the fourth rising edge (325 ns) and the edges from 325 ns on
+* are counted: the eighth is the eleventh rising edge (1025 ns). The enable falls at 2 us and is read low through the synchroniser on the
 * edges at 2225 and 2325 ns, and the second low sample stops the run.
+meas tran t_edge_run when v(clk)=$&vdd_half rise=4
 meas tran t_edge8 when v(clk)=$&vdd_half rise=11
 meas tran t_stop when v(clk)=$&vdd_half rise=24
 meas tran t_ready_rise when v(ready)=$&vdd_half rise=1
@@ -57,20 +59,22 @@ meas tran t_run_fall when v(run)=$&vdd_half fall=1
 
 * Measure the outputs between their edges
 let t_wait_end = t_edge8 - 1n
+let t_run_wait_end = t_edge_run - 1n
+let t_run_high_start = t_run_rise + 2n
 let t_high_start = t_ready_rise + 2n
 let t_high_end = t_stop - 1n
 let t_low_start = t_ready_fall + 2n
 meas tran ready_wait_max max v(ready) from=0 to=$&t_wait_end
-meas tran run_wait_max max v(run) from=0 to=$&t_wait_end
+meas tran run_wait_max max v(run) from=0 to=$&t_run_wait_end
 meas tran ready_high_min min v(ready) from=$&t_high_start to=$&t_high_end
-meas tran run_high_min min v(run) from=$&t_high_start to=$&t_high_end
+meas tran run_high_min min v(run) from=$&t_run_high_start to=$&t_high_end
 meas tran ready_low_max max v(ready) from=$&t_low_start to=2.5u
 meas tran run_low_max max v(run) from=$&t_low_start to=2.5u
 
 * Judge the sequence
 let rise_delay = t_ready_rise - t_edge8
 let fall_delay = t_ready_fall - t_stop
-let skew_rise = abs(t_run_rise - t_ready_rise)
+let run_delay = t_run_rise - t_edge_run
 let skew_fall = abs(t_run_fall - t_ready_fall)
 let low_level = 0.1 * vdd_full
 let high_level = 0.9 * vdd_full
@@ -83,8 +87,12 @@ if fall_delay <= 0 or fall_delay > 2n
   echo "sequencer smoke: ready does not fall right after the synchronised stop"
   let failures = failures + 1
 end
-if skew_rise > 0.2n or skew_fall > 0.2n
-  echo "sequencer smoke: run and ready do not switch together"
+if run_delay <= 0 or run_delay > 2n
+  echo "sequencer smoke: run does not rise right after the first synchronised high sample"
+  let failures = failures + 1
+end
+if skew_fall > 0.2n
+  echo "sequencer smoke: run and ready do not fall together"
   let failures = failures + 1
 end
 if ready_wait_max > low_level or run_wait_max > low_level

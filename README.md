@@ -10,7 +10,7 @@ The macro wakes from power-down to valid phases within 1.5 us.
 ```
  en ──► powerdown ──en_rx──────────────────────────► sequencer ──► ready
           │  sleep, sleep_b (every block), vdd_logic ▲  clk   │ run
-          │  hold = sleep or not run ──────────┐     │        │
+          │  hold = sleep or not ready ────────┐     │        │
           │  bias_ok ◄── vgp (ring, sequencer) ▼     │        ▼
  monitor ──vmon──► scaler ──vctrl──► ring ──clk──► nonoverlap ──► phi1, phi2 (200 fF each)
                                        └── vbp ──► ▲
