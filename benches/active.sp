@@ -17,7 +17,8 @@ XC1 phi1 0 cap_cmim w=11.5u l=11.5u
 XC2 phi2 0 cap_cmim w=11.5u l=11.5u
 
 * Average over ten whole periods that start well after ready, which rises near 1.1 us.
-.tran 0.1n 3u 0 0.2n uic
+* Step at most 0.1 ns, because the placed sequencer stalled the solver at 570 ns with 0.2 ns.
+.tran 0.1n 3u 0 0.1n uic
 .save v(supply) v(ready) v(phi1) i(Vsupply)
 
 .control

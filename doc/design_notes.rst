@@ -737,3 +737,14 @@ ahead of it. The first active run at fast_hot with the buffer (``signoff sim sig
 active --corner fast_hot``, outside the row's corner) stopped at 2.31 us with "Timestep too small"
 on vdd, with nothing but the buffer's own output on the pin. With a 5 fF wire estimate on the pin
 the run completes (72.4 uA), as it did without the buffer, and typ reads 55.1 uA.
+
+Solver stall in the active bench with the placed sequencer
+----------------------------------------------------------
+
+With the sequencer's netlist from the flow, the active bench at typ stopped at 570 ns with
+"Timestep too small" on vdd in the ``.ci/run`` of commit 32d648c, during the count, with every
+node at rest. The netlist holds the same logic cells as the one that had passed (the flow's
+placement moved only the filler), so the stall follows the order of the matrix, not the circuit. The
+bench now steps at most 0.1 ns instead of 0.2 ns, and the same run then completes with 55.13 uA
+(``signoff sim`` of a copy of the bench with the smaller step). A copy with ``maxord=1`` and the
+0.2 ns step was also tried.

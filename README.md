@@ -98,8 +98,11 @@ everything that failed is listed in `signoff/pending`.
 | `make test` | runs the measurement and rule-script tests, draws the core, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the ring and the non-overlap generator into `build/layout/` |
 | `make rule-check` | measures LU.b and the spacing beside wide lines on both drawn blocks |
+| `make logic` | runs the sequencer's self-checking testbench and its reset test in Icarus |
+| `make flow-figures` | runs the OpenROAD flow on the sequencer (only when its sources changed) and prints its slacks and routing violations |
 
-`make rtl` builds the sequencer's co-simulation model and its cell netlist, which the benches use.
+`make rtl` builds the sequencer's co-simulation model and, through the flow, its routed cell netlist,
+which the sleep and active benches simulate.
 The characterisation targets below run outside CI, and their results are recorded in
 `doc/design_notes.rst`.
 
@@ -111,6 +114,8 @@ The characterisation targets below run outside CI, and their results are recorde
 | `make crossings` | the bias chain and the clock at the crossings of the passive and transistor corners |
 | `make crossing-seeds` | the clock with 20 mismatch samples at slow_cold and fast_hot |
 | `make ring-sweep`, `make startup-check` | the ring alone against vctrl, supply and heat, and the start-up with en tied to vdd |
+| `make temp-sweep` | the clock with the bias tuning and with vctrl held, at tt, ss and ff over five temperatures |
+| `make datasheet-plots` | the datasheet's curves in `doc/`, from the sign-off run, the temperature sweep and the wake record (needs matplotlib, from `requirements.txt`) |
 
 ## Layout of the repository
 
@@ -118,10 +123,12 @@ The characterisation targets below run outside CI, and their results are recorde
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and `clkgen.sp`, which connects them |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `benches/` | ngspice benches of the whole macro and of the drawn blocks |
+| `model/` | the real-number model of the macro and its testbench |
+| `flow/` | the OpenROAD flow settings, constraints and power grid of the sequencer |
+| `benches/` | ngspice benches of the whole macro, of the drawn blocks and of the model's parameters, and the sequencer's testbenches |
 | `characterisation/` | the budget, trip, crossing and fixed-bias benches and configurations, run by make targets outside CI |
 | `clkgen/` | the period, dead-time, wake-up, stop, glitch and ramp measurement |
-| `scripts/` | synthesis of the sequencer, the layout scripts of the drawn blocks, their pictures and the rule measurement |
+| `scripts/` | the model bench, the flow and logic benches, the cell netlist of the sequencer, the layout scripts of the drawn blocks, their pictures, the rule measurement and the datasheet's curves |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | measurement and rule-script tests, their synthetic cases and the planted faults |
-| `doc/` | design review, design notes and the layout pictures |
+| `doc/` | the datasheet, design review, design notes and the pictures |
