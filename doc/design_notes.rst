@@ -747,4 +747,16 @@ node at rest. The netlist holds the same logic cells as the one that had passed 
 placement moved only the filler), so the stall follows the order of the matrix, not the circuit. The
 bench now steps at most 0.1 ns instead of 0.2 ns, and the same run then completes with 55.13 uA
 (``signoff sim`` of a copy of the bench with the smaller step). A copy with ``maxord=1`` and the
-0.2 ns step was also tried.
+0.2 ns step also completed, with 55.36 uA and ready 9 ns earlier, so the smaller step was kept as the
+change that leaves the integration method alone.
+
+Run time with the model, the logic and the flow
+-----------------------------------------------
+
+``.ci/run`` on a clean clone of commit 80641cf with an empty HOME, held to two cores with
+``taskset -c 0,1``, took 73 minutes (4,380 s, 138 CPU-minutes) and exited 0 with SIGNOFF OPEN on
+clkgen and ring and SIGNOFF PASS on nonoverlap. The model bench adds three ngspice runs at each of
+the five corners (the core record of about 50 s, the bias record of about 5 s and one whole-macro
+clock run), the flow of the sequencer about 2 minutes, and the three planted faults of clkgen took
+99 s together. The same clone of commit 32d648c took 71 minutes and failed only on the active
+bench's solver stall (section "Solver stall in the active bench with the placed sequencer").

@@ -194,7 +194,7 @@ def run_model(parameters):
     """Compile the model with the block parameters and run its testbench."""
     folder = Path(os.environ["SIGNOFF_DIR"], "model")
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"{name} {value!r} from the {PARAMETERS[name][0]} run" for name, value in parameters.items()]
+    lines = [f"{name} {float(value)!r} from the {PARAMETERS[name][0]} run" for name, value in parameters.items()]
     (folder / "parameters.txt").write_text("\n".join(lines) + "\n")
     overrides = []
     for name, value in parameters.items():
@@ -205,14 +205,14 @@ def run_model(parameters):
     if done.returncode:
         raise BenchError(f"iverilog failed: {(done.stderr or done.stdout).strip()}")
     say("running the model's testbench in Icarus")
-    started = time.process_time()
-    wall = time.monotonic()
+    before = os.times()
     done = subprocess.run(["vvp", "-n", str(folder / "model.vvp")], capture_output=True, text=True, cwd=folder)
+    after = os.times()
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode or "$finish called" not in done.stdout + done.stderr:
         raise BenchError(f"the model's testbench failed, see {folder}/model.log")
-    child = os.times()
-    say(f"the model ran in {time.monotonic() - wall:.2f} s of wall time ({child.children_user:.2f} s of user time in all child processes)")
+    say(f"the model ran in {after.elapsed - before.elapsed:.2f} s of wall time and "
+        f"{after.children_user - before.children_user:.2f} s of user time")
     for line in done.stdout.splitlines():
         if line.startswith("model: "):
             print(line, flush=True)

@@ -1,0 +1,347 @@
+clkgen datasheet
+================
+
+clkgen is a hard macro in IHP SG13G2 that gives your buck controller its 10 MHz two-phase,
+non-overlapping clock and the dead time between the phases. It runs from 1.08 to 1.32 V and from
+-40 to 125 C without trim. A threshold monitor senses process, supply and temperature, and a scaling
+stage turns the monitor voltage into the control voltage of a current-starved ring oscillator, so that
+the drifts of the monitor and of the ring cancel. The same bias starves the delay cells that set the
+dead time, so the dead time follows the period. When you lower en the macro finishes the phase in
+progress, stops and powers down, and when you raise en it wakes to valid phases within 1.5 us.
+
+Block diagram
+-------------
+
+::
+
+    en ──► powerdown ──en_rx──────────────────────────► sequencer ──► ready
+             │  sleep, sleep_b (every block), vdd_logic ▲  clk   │ run
+             │  hold = sleep or not ready ────────┐     │        │
+             │  bias_ok ◄── vgp (ring, sequencer) ▼     │        ▼
+    monitor ──vmon──► scaler ──vctrl──► ring ──clk──► nonoverlap ──► phi1, phi2
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - en
+     - input
+     - 1 runs the macro, 0 stops it and powers it down. It is asynchronous and may be tied to vdd.
+   * - phi1, phi2
+     - output
+     - Non-overlapping phases, each rated for a 200 fF load.
+   * - ready
+     - output
+     - 1 while the phases run at the settled frequency. Driven by a kit buffer (sg13g2_buf_1).
+
+Operation
+---------
+
+When en rises, the power-down block releases sleep and the bias chain starts. bias_ok rises once a
+copy of the monitor current exceeds a sink, which releases the sequencer's reset and the ring's first
+stage. The sequencer synchronises en in two flops and counts eight clock edges, then raises ready,
+and the phases start at the next clock edge. phi1 is high while the clock is low and phi2 while it
+is high, and each phase rises a dead time after the other has fallen.
+
+When en falls, the sequencer waits for two successive low samples, so a low pulse of en shorter
+than a period is ignored. It then lowers ready and run on a rising clock edge, where phi1 is already
+falling and phi2 has not yet risen, so no phase is cut. ready falls within four periods of en. The
+power-down block then raises sleep, which cuts the bias chain, stops the ring and removes the
+sequencer's supply. Note that if en falls during the last two periods of the count, ready still
+rises and the phases run for two periods before the stop, because the synchroniser has not yet seen
+the fall.
+
+A dip of en that an edge samples during the count restarts the count. If en is still low when the
+count is abandoned, the macro powers down fully and the next rise of en starts from a fresh bias.
+With en tied to vdd, bias_ok holds the sequencer in reset until the supply has passed the trip of
+the brown-out copy (see below), and ready rises once. A brown-out below the trip resets ready at
+once and can cut a phase, so the supply must stay in its range while the phases are used.
+
+Electrical characteristics
+--------------------------
+
+The figures below come from the sign-off run ``signoff run signoff/clkgen.toml`` that ``.ci/run``
+made on a clean clone of commit 80641cf (2026-12-25, SIGNOFF OPEN). The ring and the non-overlap generator are
+simulated from their extracted layouts and the monitor, scaler and power-down block from their
+schematics. The corners are typ (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss with wcs passives,
+-40 and 125 C) and fast_cold and fast_hot (ff with bcs passives, -40 and 125 C). The frequency and
+dead time are taken at 1.08 and 1.32 V at each corner, the other figures at the corner's own supply
+(1.08 V for ss, 1.32 V for ff). Min and max are over all those points, and typ is the typical corner
+at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 8 8 8 7 13
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Frequency of phi1
+     - every corner, 1.08 and 1.32 V
+     - 8.31
+     - 9.61
+     - 11.52
+     - MHz
+     - 8.5 to 11.5 (missed)
+   * - Frequency, mismatch
+     - typ, 20 samples
+     - 9.03
+     -
+     - 10.07
+     - MHz
+     - 8.5 to 11.5
+   * - Dead time, phi1 falling to phi2 rising
+     - every corner, 1.08 and 1.32 V
+     - 3.28
+     - 3.97
+     - 4.90
+     - ns
+     - 2.5 to 6
+   * - Dead time, phi2 falling to phi1 rising
+     - every corner, 1.08 and 1.32 V
+     - 3.39
+     - 4.20
+     - 5.14
+     - ns
+     - 2.5 to 6
+   * - Dead times, mismatch
+     - typ, 20 samples
+     - 3.80
+     -
+     - 4.51
+     - ns
+     - 2.5 to 6
+   * - Wake-up, en to ready with settled frequency
+     - from a settled sleep, every corner
+     - 0.97
+     - 1.19
+     - 1.48
+     - us
+     - 1.5
+   * - Wake-up after a 10 or 20 ns dip of en late in the count
+     - typ, slow_cold, fast_hot
+     - 0.10
+     -
+     - 0.62
+     - us
+     - 1.5
+   * - Wake-up when en rises again just after a stop
+     - typ, slow_cold, fast_hot
+     - 0.97
+     - 1.19
+     - 1.48
+     - us
+     - 1.5
+   * - Periods from en falling to ready falling
+     - typ, four offsets of en within a period
+     - 3.18
+     -
+     - 3.94
+     -
+     - 4
+   * - Frequency after a supply ramp, en tied to vdd
+     - every corner
+     - 8.31
+     - 9.61
+     - 11.35
+     - MHz
+     - 8.5 to 11.5 (missed)
+   * - Supply when ready rises, 20 us ramp, en tied to vdd
+     - typ
+     -
+     - 0.756
+     -
+     - V
+     - 1.0 or more (missed)
+   * - Active supply current, 200 fF on each phase
+     - typ
+     -
+     - 55.1
+     -
+     - uA
+     - 120
+   * - Power-down supply current
+     - fast_hot
+     -
+     -
+     - 851
+     - nA
+     - 1000
+
+The model's agreement with the transistors, the sequencer's testbench and reset test, and the flow
+of the sequencer are in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - Figure
+     - Conditions
+     - Value
+   * - Model frequency against the transistors
+     - every corner
+     - 0.08 to 0.14% (limit 2%)
+   * - Model frequency
+     - typ
+     - 9.597 MHz
+   * - Model sleep and wake cycles with a fault
+     - typ, 1,000 cycles
+     - 0
+   * - Sequencer testbench failures, unknown outputs after reset
+     - RTL in Icarus
+     - 0 and 0
+   * - Sequencer setup and hold slack, 5% derate
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+     - 0.696 ns and 0.096 ns
+   * - Sequencer routing violations
+     - routed once
+     - 0
+
+Curves
+------
+
+Frequency against temperature at each process corner, with the bias tuning and with vctrl held at its
+typical value (``make temp-sweep`` on commit 32d648c, whose circuits are those of 80641cf, the extracted core at the corner's
+supply). The tuning takes the spread over temperature and process from 7.03 to 12.09 MHz with vctrl held
+to 8.31 to 11.26 MHz.
+
+.. image:: datasheet_frequency.png
+
+Both dead times at each corner and supply of the sign-off run:
+
+.. image:: datasheet_dead_time.png
+
+A wake-up at typ, from the sign-off run's wake record (en rises at 400 ns from a settled sleep):
+
+.. image:: datasheet_wake.png
+
+Layout
+------
+
+The ring oscillator and the non-overlap generator are drawn (``make layout``), clean in DRC and
+matched in LVS (``signoff run signoff/ring.toml`` and ``signoff run signoff/nonoverlap.toml``).
+
+.. image:: ring.png
+
+.. image:: nonoverlap.png
+
+Using the model
+---------------
+
+``model/clkgen_model.sv`` models the macro at its pins (en in, phi1, phi2 and ready out) in
+real-number SystemVerilog, with the sequencer's own RTL inside. Compile it with Icarus or any
+SystemVerilog simulator together with ``rtl/sequencer.sv`` and give it the parameters of the corner
+you want:
+
+.. code-block:: sh
+
+   iverilog -g2012 -o clkgen.vvp -Pyour_bench.PERIOD_NS=104.2 your_bench.sv \
+       model/clkgen_model.sv rtl/sequencer.sv
+
+The model bench (``scripts/model_bench.py``, bench ``model`` of ``signoff/clkgen.toml``) writes the
+parameters of each corner to ``build/signoff/clkgen/spec/model/CORNER/model/parameters.txt``, from
+block runs of the circuits. The values of the sign-off run are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - PERIOD_NS
+     - 104.21
+     - 114.06
+     - 120.53
+     - 91.19
+     - 88.90
+   * - DUTY
+     - 0.491
+     - 0.488
+     - 0.490
+     - 0.495
+     - 0.500
+   * - RING_START_NS
+     - 52.2
+     - 56.6
+     - 60.0
+     - 45.7
+     - 44.2
+   * - PHASE1_EDGE_NS
+     - 0.417
+     - 0.653
+     - 0.681
+     - 0.274
+     - 0.306
+   * - PHASE2_EDGE_NS
+     - 0.478
+     - 0.794
+     - 0.769
+     - 0.305
+     - 0.318
+   * - DEAD12_NS
+     - 3.960
+     - 4.633
+     - 4.889
+     - 3.323
+     - 3.284
+   * - DEAD21_NS
+     - 4.190
+     - 4.783
+     - 5.119
+     - 3.468
+     - 3.395
+   * - BIAS_NS
+     - 198.1
+     - 354.9
+     - 271.1
+     - 139.3
+     - 147.4
+   * - SLEEP_NS
+     - 1.36
+     - 2.18
+     - 2.15
+     - 0.91
+     - 0.99
+   * - CLEAR_NS
+     - 1.69
+     - 1.99
+     - 2.84
+     - 1.17
+     - 1.67
+
+CLK_IDLE is 1 at every corner, because the ring's clock idles high.
+
+The model leaves out the settling of the frequency in the first periods after the bias starts,
+supply changes while the phases run, and the brown-out trip on a supply ramp. It starts with a
+settled supply.
+
+What is not met yet
+-------------------
+
+Every row that the present design misses is listed, with its best figure and reason, in
+``signoff/pending``:
+
+- Frequency (rows freq, startup and the ring's own row): 8.31 MHz at slow_hot, 1.08 V and 11.52 MHz
+  at fast_cold, 1.08 V. The tuned ring spans 1.39 times from its slowest to its fastest point, where
+  ±15% allows 1.35. Four attempts at the compensation are recorded in the design notes.
+- Brown-out trip (rows ramp_ready_supply and ramp_dead21): on a 20 us supply ramp with en tied to vdd,
+  ready rises at 0.756 V at typ, and the first periods carry 6.11 ns of dead time. The trip follows the
+  thresholds, so it cannot be set above 0.93 V at typ and still under 1.0 V at slow_cold.
+- Outside the sign-off corners: ff with wcs passives at -40 C, 1.32 V runs at 7.40 MHz, and 5 of 40
+  mismatch samples at slow_cold and fast_hot leave 8.5 to 11.5 MHz.

@@ -28,44 +28,46 @@ The macro wakes from power-down to valid phases within 1.5 us.
 ## Results
 
 The table is spec/table.md of the sign-off run `signoff run signoff/clkgen.toml` that `.ci/run` made
-on a clean clone of commit 10427bd, 2026-12-25, which ended in SIGNOFF OPEN. The ring and the
+on a clean clone of commit 80641cf, 2026-12-25, which ended in SIGNOFF OPEN. The ring and the
 non-overlap generator are simulated from their extracted layouts with the schematic monitor, scaler
 and power-down block (the run notes the schematic blocks); signoff's status column calls such a
-mixed netlist "schematic". Every row that is missed or not measured is listed, with its reason, in
-`signoff/pending`, and none is signed off.
+mixed netlist "schematic", and the rows of the logic and flow benches "configured". Every row that
+is missed is listed, with its reason, in `signoff/pending`, and none is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Frequency, typical corner | at least 8.5, at most 11.5 | 9.6062 | MHz | typ | 9.6062 | 9.6062 | met on the schematic |
-| Frequency, every corner at 1.08 and 1.32 V | at least 8.5, at most 11.5 | 8.3054 | MHz | slow_hot vdd=1.08 | 8.3054 | 11.525 | missed on the schematic |
-| Frequency within 10%, every corner at 1.08 and 1.32 V | at least 9, at most 11 | 8.3054 | MHz | slow_hot vdd=1.08 | 8.3054 | 11.525 | missed on the schematic (stretch) |
-| Frequency, mismatch at the typical corner | at least 8.5, at most 11.5 | 9.0312 | MHz | typ sample 8 | 9.0312 | 10.069 | met on the schematic |
-| Dead time, phi1 falling to phi2 rising | at least 2.5, at most 6 | 3.2814 | ns | fast_hot vdd=1.32 | 3.2814 | 4.9003 | met on the schematic |
-| Dead time, phi2 falling to phi1 rising | at least 2.5, at most 6 | 5.1268 | ns | slow_hot vdd=1.08 | 3.3926 | 5.1268 | met on the schematic |
-| Dead time phi1 to phi2, mismatch at the typical corner | at least 2.5, at most 6 | 3.7948 | ns | typ sample 3 | 3.7948 | 4.1696 | met on the schematic |
-| Dead time phi2 to phi1, mismatch at the typical corner | at least 2.5, at most 6 | 3.9799 | ns | typ sample 7 | 3.9799 | 4.5018 | met on the schematic |
-| Wake-up, enable to ready with settled frequency | at most 1.5 | 1.48 | us | slow_cold | 0.97488 | 1.48 | met on the schematic |
-| Frequency after a supply ramp with enable high | at least 8.5, at most 11.5 | 8.3068 | MHz | slow_hot | 8.3068 | 11.346 | missed on the schematic |
-| Power-down supply current, 125 C fast corner | at most 1000 | 832.42 | nA | fast_hot | 832.42 | 832.42 | met on the schematic |
-| Power-down supply current within 100 nA, 125 C fast corner | at most 100 | 832.42 | nA | fast_hot | 832.42 | 832.42 | missed on the schematic (stretch) |
-| Active supply current, 1.2 V and 27 C, 200 fF on each phase | at most 120 | 54.519 | uA | typ | 54.519 | 54.519 | met on the schematic |
-| Model frequency against transistors | at most 2 |  | % |  |  |  | not measured |
-| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
-| Wake-up after a 10 or 20 ns dip of en late in the count, valid phases only | at most 1.5 | 1.4788 | us | slow_cold dip_width=20n | 0.97105 | 1.4788 | met on the schematic |
-| Wake-up when en rises again just after the stop, valid phases only | at most 1.5 | 1.4789 | us | slow_cold | 0.9744 | 1.4789 | met on the schematic |
-| Narrowest phase pulse through a stop, against the median pulse | at least 90 | 99.978 | % | typ stop_at=1.9u | 99.978 | 99.98 | met on the schematic |
-| Periods from en falling to ready falling | at most 4 | 3.9428 |  | typ stop_at=1.975u | 3.1829 | 3.9428 | met on the schematic |
+| Frequency, every corner at 1.08 and 1.32 V | at least 8.5, at most 11.5 | 8.3053 | MHz | slow_hot vdd=1.08 | 8.3053 | 11.524 | missed on the schematic |
+| Frequency within 10%, every corner at 1.08 and 1.32 V | at least 9, at most 11 | 8.3053 | MHz | slow_hot vdd=1.08 | 8.3053 | 11.524 | missed on the schematic (stretch) |
+| Frequency, mismatch at the typical corner | at least 8.5, at most 11.5 | 9.0311 | MHz | typ sample 8 | 9.0311 | 10.069 | met on the schematic |
+| Dead time, phi1 falling to phi2 rising | at least 2.5, at most 6 | 3.2826 | ns | fast_hot vdd=1.32 | 3.2826 | 4.8955 | met on the schematic |
+| Dead time, phi2 falling to phi1 rising | at least 2.5, at most 6 | 5.1356 | ns | slow_hot vdd=1.08 | 3.39 | 5.1356 | met on the schematic |
+| Dead time phi1 to phi2, mismatch at the typical corner | at least 2.5, at most 6 | 3.7957 | ns | typ sample 3 | 3.7957 | 4.1718 | met on the schematic |
+| Dead time phi2 to phi1, mismatch at the typical corner | at least 2.5, at most 6 | 3.9833 | ns | typ sample 7 | 3.9833 | 4.5061 | met on the schematic |
+| Wake-up, enable to ready with settled frequency | at most 1.5 | 1.4792 | us | slow_cold | 0.97467 | 1.4792 | met on the schematic |
+| Frequency after a supply ramp with enable high | at least 8.5, at most 11.5 | 8.3067 | MHz | slow_hot | 8.3067 | 11.347 | missed on the schematic |
+| Power-down supply current, 125 C fast corner | at most 1000 | 851.37 | nA | fast_hot | 851.37 | 851.37 | met on the schematic |
+| Power-down supply current within 100 nA, 125 C fast corner | at most 100 | 851.37 | nA | fast_hot | 851.37 | 851.37 | missed on the schematic (stretch) |
+| Active supply current, 1.2 V and 27 C, 200 fF on each phase | at most 120 | 55.129 | uA | typ | 55.129 | 55.129 | met on the schematic |
+| Model frequency against transistors | at most 2 | 0.1436 | % | fast_cold | 0.083 | 0.1436 | met on the schematic |
+| Sequencer bench failures | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Sequencer outputs unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Sequencer setup slack, slow and fast corners, 5% derate | at least 0 | 0.6958 | ns | typ | 0.6958 | 0.6958 | met |
+| Sequencer hold slack, slow and fast corners, 5% derate | at least 0 | 0.0963 | ns | typ | 0.0963 | 0.0963 | met |
+| Sequencer routing violations | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Wake-up after a 10 or 20 ns dip of en late in the count, valid phases only | at most 1.5 | 0.61899 | us | slow_cold dip_width=10n | 0.10456 | 0.61899 | met on the schematic |
+| Wake-up when en rises again just after the stop, valid phases only | at most 1.5 | 1.4782 | us | slow_cold | 0.97421 | 1.4782 | met on the schematic |
+| Narrowest phase pulse through a stop, against the median pulse | at least 90 | 99.971 | % | typ stop_at=1.975u | 99.971 | 99.972 | met on the schematic |
+| Periods from en falling to ready falling | at most 4 | 3.9388 |  | typ stop_at=1.975u | 3.1789 | 3.9388 | met on the schematic |
 | Falls of ready after a 5 ns low pulse of en across a clk edge | at most 0 | 0 |  | typ glitch_lead=2.5n | 0 | 0 | met on the schematic |
-| Narrowest phase pulse through a 5 ns low pulse of en, against the median pulse | at least 90 | 99.974 | % | typ glitch_lead=2.5n | 99.974 | 99.974 | met on the schematic |
+| Narrowest phase pulse through a 5 ns low pulse of en, against the median pulse | at least 90 | 99.975 | % | typ glitch_lead=2.5n | 99.975 | 99.975 | met on the schematic |
+| Model frequency, typical corner | at least 8.5, at most 11.5 | 9.5965 | MHz | typ | 9.5965 | 9.5965 | met on the schematic |
+| Model sleep and wake cycles with an overlap, a runt phase, a dead time outside 2.5 to 6 ns or a wake-up over 1.5 us | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Rises of ready on a 20 us supply ramp with en tied to vdd | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Supply when ready rises on a 20 us supply ramp with en tied to vdd | at least 1 | 0.75595 | V | typ | 0.75595 | 0.75595 | missed on the schematic |
-| Dead time, phi1 falling to phi2 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 5.9412 | ns | typ | 3.9356 | 5.9412 | met on the schematic |
-| Dead time, phi2 falling to phi1 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 6.0936 | ns | typ | 4.1621 | 6.0936 | missed on the schematic |
-| Dead time, phi1 falling to phi2 rising, typical corner | at least 2.5, at most 6 | 3.9677 | ns | typ | 3.9677 | 3.9693 | met on the schematic |
+| Supply when ready rises on a 20 us supply ramp with en tied to vdd | at least 1 | 0.75555 | V | typ | 0.75555 | 0.75555 | missed on the schematic |
+| Dead time, phi1 falling to phi2 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 5.9422 | ns | typ | 3.9357 | 5.9422 | met on the schematic |
+| Dead time, phi2 falling to phi1 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 6.1072 | ns | typ | 4.1673 | 6.1072 | missed on the schematic |
+| Dead time, phi1 falling to phi2 rising, typical corner | at least 2.5, at most 6 | 3.9694 | ns | typ | 3.9694 | 3.9706 | met on the schematic |
 
 The drawn blocks have their own configurations. `signoff run signoff/nonoverlap.toml` ends in SIGNOFF
 PASS (dead time 3.28 to 5.15 ns over the ten points, zero DRC errors, LVS match), and
@@ -79,8 +81,17 @@ both supply ends). That is still 1.39 from the slowest to the fastest point, whe
 
 bias_ok, the sequencer's reset, rises only when a copy of the monitor current exceeds a sink, so it
 acts as a brown-out trip that follows the thresholds rather than a fixed voltage. On a 20 us ramp
-(`make trip`) it trips at 0.93 V at slow_cold, 0.68 V at typ and 0.30 V at fast_hot. A trip near 0.8 V
-at fast_hot, and ready at 1.0 V or more on the typical ramp, are not reached yet.
+(`make trip`) it trips at 0.93 V at slow_cold, 0.68 V at typ and 0.30 V at fast_hot. Ready at 1.0 V or
+more on the typical ramp needs a trip that spreads 70 mV or less between typ and slow_cold, which a
+trip that follows the thresholds cannot give (design notes, "Brown-out trip").
+
+The real-number model (`model/clkgen_model.sv`) takes its parameters from block runs at each corner
+and is compared with a transistor clock run of the whole macro at the same corner (bench `model`).
+It agrees with the transistors within 0.08 to 0.14% over the five corners (row
+model_agreement, limit 2%), and its thousand sleep and wake cycles at typ have no fault. The sequencer's self-checking testbench and its reset test in Icarus (bench `logic`) and the
+stock OpenROAD flow of the sequencer (bench `flow`, `flow/`) run in the same sign-off run, and the
+sleep and active benches simulate the flow's routed netlist. The datasheet, `doc/datasheet.rst`, is
+the user guide of the macro.
 
 ![Ring oscillator layout](doc/ring.png)
 
