@@ -19,11 +19,11 @@ rrun run_drive run 1k
 vready ready_drive 0 0
 rready ready_drive ready 1k
 
-* Power-down block, monitor and scaler, with the sequencer's reset pins and the ring's first stage on bias_ok
+* Power-down block, monitor and scaler, with the sequencer's reset input and the ring's first stage on bias_ok
 xpower vdd 0 en run ready vgp en_rx sleep sleep_b hold bias_ok vdd_logic powerdown
 xmonitor vdd 0 sleep sleep_b vgp vmon monitor
 xscaler vdd 0 sleep sleep_b vmon vctrl scaler
-cbias_ok bias_ok 0 37f ; seven flop reset pins and the ring's NAND gate
+cbias_ok bias_ok 0 6f ; the placed sequencer's input (2.7 fF) and the ring's first-stage gates (about 3 fF)
 
 * Start from zero, because the operating point in sleep does not always converge at -40 C
 .tran 0.1n 2.1u 0 0.2n uic

@@ -19,15 +19,12 @@ vbias_ok bias_ok_drive 0 pwl(0 0 400n 0 401n {vdd})
 rbias_ok bias_ok_drive bias_ok 1k
 vhold hold_drive 0 pwl(0 0 10n {vdd} 500n {vdd} 501n 0)
 rhold hold_drive hold 1k
-vreset reset_drive 0 pwl(0 0 400n 0 401n {vdd})
-rreset reset_drive reset_b 1k
 
-* Bias chain, ring and generator, with the sequencer's clock load as one kit flop
+* Bias chain, ring and generator, with the sequencer's clock load as in the macro
 xmonitor vdd 0 sleep sleep_b vgp vmon monitor
 xscaler vdd 0 sleep sleep_b vmon vctrl scaler
 xring vdd 0 sleep sleep_b bias_ok vctrl vbp clk ring
-xflop flop_q flop_q_n clk flop_q_n reset_b vdd 0 sg13g2_dfrbp_1
-cclk clk 0 24.4f ; 50 um of Metal2 and six more flop clock pins
+cclk clk 0 10.5f ; 50 um of Metal2 and the placed sequencer's clock input (5.5 fF)
 xnonoverlap vdd 0 clk hold vbp phi1 phi2 nonoverlap
 xload1 phi1 0 cap_cmim w=11.5u l=11.5u
 xload2 phi2 0 cap_cmim w=11.5u l=11.5u

@@ -253,7 +253,11 @@ you want:
 
 The model bench (``scripts/model_bench.py``, bench ``model`` of ``signoff/clkgen.toml``) writes the
 parameters of each corner to ``build/signoff/clkgen/spec/model/CORNER/model/parameters.txt``, from
-block runs of the circuits. The values of the sign-off run are:
+block runs of the circuits. The values below are those of the sign-off run of commit 80641cf. The
+loads of the block benches were corrected after it (design notes, "Loads of the model's block
+benches"), which moves the model's frequency by less than 0.01%.
+
+Parameters of the sign-off run:
 
 .. list-table::
    :header-rows: 1

@@ -760,3 +760,14 @@ the five corners (the core record of about 50 s, the bias record of about 5 s an
 clock run), the flow of the sequencer about 2 minutes, and the three planted faults of clkgen took
 99 s together. The same clone of commit 32d648c took 71 minutes and failed only on the active
 bench's solver stall (section "Solver stall in the active bench with the placed sequencer").
+
+Loads of the model's block benches
+----------------------------------
+
+The model's core bench loaded clk with a kit flop and 24.4 fF, and its bias bench loaded bias_ok
+with 37 fF, the pin loads of the sequencer before the flow placed it. The placed block has one input
+buffer on each pin (5.5 fF on clk and 2.7 fF on bias_ok, with its wire), so the benches now carry
+10.5 fF on clk (with the 50 um wire estimate of the macro) and 6 fF on bias_ok (with the ring's
+first-stage gates). ``signoff sim signoff/clkgen.toml model --corner typ,slow_cold,fast_hot`` then
+gives 9.597, 8.767 and 11.249 MHz, 0.09, 0.08 and 0.10% from the transistors, and no failing cycle,
+against 9.597, 8.767 and 11.249 MHz before the change.
