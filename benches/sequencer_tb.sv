@@ -329,17 +329,6 @@ module sequencer_tb;
         seen = bias_ok === level;
     endtask
 
-    // Wait for run to reach a level, counting rising edges of clk from edge_mark
-    task automatic await_run(input logic level, input int edge_limit, output int edges);
-        fork
-            wait (run === level);
-            wait (rising_edges - edge_mark >= edge_limit);
-            #(BIAS_MAX_NS + (edge_limit + 2) * PERIOD_NS);
-        join_any
-        disable fork;
-        edges = rising_edges - edge_mark;
-    endtask
-
     // Wait for ready to reach a level, counting rising edges of clk from edge_mark
     task automatic await_ready(input logic level, input int edge_limit, output int edges);
         fork
