@@ -13,7 +13,7 @@ module sequencer_tb;
     // Edges are counted from the one that first samples the new level of en_rx.
     localparam int SYNC_EDGES = 2;
     localparam int WAKE_EDGES = 8;
-    localparam int WAKE_TOTAL = SYNC_EDGES + WAKE_EDGES;
+    localparam int COUNT_EDGES = WAKE_EDGES - SYNC_EDGES;
     localparam int STOP_EDGES = 4;
 
     // Macro around the sequencer
@@ -223,12 +223,12 @@ module sequencer_tb;
             synced = model_samples[1];
             previous = model_samples[2];
 
-            // Hold ready until two low samples, or raise it on the eighth high sample in a row
+            // Hold ready until two low samples, or raise it on the sixth synchronised high sample in a row
             if (model_ready) begin
                 ready_next = synced || previous;
             end else if (synced) begin
                 model_counted++;
-                ready_next = model_counted == WAKE_EDGES;
+                ready_next = model_counted == COUNT_EDGES;
             end else begin
                 model_counted = 0;
                 ready_next = 1'b0;
@@ -270,7 +270,8 @@ module sequencer_tb;
 
     // Reject runts of ready
     // A brown-out may cut ready at any time, so only a fall without one must come a period or more
-    // after the rise. A rise after a stop needs a full count.
+    // after the rise. A rise after a stop needs the full count after the synchroniser, whose two
+    // edges may fall in the stop.
     realtime ready_rose_ns = 0.0;
     realtime ready_fell_ns = 0.0;
     bit      ready_was_high = 1'b0;
@@ -278,7 +279,7 @@ module sequencer_tb;
 
     always @(ready) begin
         if (ready === 1'b1) begin
-            if (bias_ok === 1'b1 && restart_open && $realtime - ready_fell_ns < WAKE_EDGES * PERIOD_NS - 0.01)
+            if (bias_ok === 1'b1 && restart_open && $realtime - ready_fell_ns < COUNT_EDGES * PERIOD_NS - 0.01)
                 fail($sformatf("runt: ready was low for only %0.1f ns before it rose again",
                                $realtime - ready_fell_ns));
             ready_rose_ns = $realtime;
@@ -396,9 +397,9 @@ module sequencer_tb;
     function automatic void check_count(input string label, input int edges, input int offset);
         if (ready !== 1'b1)
             fail($sformatf("%s: ready did not rise within %0d rising edges of clk", label, edges));
-        else if (edges != offset + WAKE_TOTAL)
-            fail($sformatf("%s: ready rose at rising edge %0d of clk, expected %0d (%0d synchroniser and %0d counted)",
-                           label, edges, offset + WAKE_TOTAL, SYNC_EDGES, WAKE_EDGES));
+        else if (edges != offset + WAKE_EDGES)
+            fail($sformatf("%s: ready rose at rising edge %0d of clk, expected %0d (%0d synchroniser edges among them)",
+                           label, edges, offset + WAKE_EDGES, SYNC_EDGES));
         if (run_rise_edge - edge_mark != offset + SYNC_EDGES + 1)
             fail($sformatf("%s: run rose at rising edge %0d of clk, expected %0d",
                            label, run_rise_edge - edge_mark, offset + SYNC_EDGES + 1));
@@ -409,7 +410,7 @@ module sequencer_tb;
         int edges;
 
         raise_en();
-        await_ready(1'b1, WAKE_TOTAL + 4, edges);
+        await_ready(1'b1, WAKE_EDGES + 4, edges);
         check_count(label, edges, 0);
     endtask
 
@@ -439,7 +440,7 @@ module sequencer_tb;
         await_bias(1'b1, BIAS_MAX_NS + 50.0, seen);
         if (!seen)
             $fatal(1, "bench error: bias_ok did not rise at power-up");
-        await_ready(1'b1, WAKE_TOTAL + 4, edges);
+        await_ready(1'b1, WAKE_EDGES + 4, edges);
         check_count("power-up", edges, 0);
         $display("  run after %0d and ready after %0d rising edges of clk", run_rise_edge - edge_mark, edges);
     endtask
@@ -495,17 +496,17 @@ module sequencer_tb;
     // and the number of low samples, from the rise of bias_ok
     task automatic predict_dip(input int first_low, input int lows, output bit sleeps, output int ready_edge);
         sleeps = 1'b0;
-        ready_edge = WAKE_TOTAL;
+        ready_edge = WAKE_EDGES;
 
         // Break the count, and drop run two edges after the first low sample
-        if (lows > 0 && first_low < WAKE_TOTAL - 1) begin
+        if (lows > 0 && first_low < WAKE_EDGES - 1) begin
             sleeps = lows > SYNC_EDGES;
-            ready_edge = first_low + lows + WAKE_TOTAL - 1;
+            ready_edge = first_low + lows + WAKE_EDGES - 1;
 
         // Finish the count, then stop on two low samples
         end else if (lows > 1) begin
             sleeps = lows >= STOP_EDGES;
-            ready_edge = first_low + lows + WAKE_TOTAL - 1;
+            ready_edge = first_low + lows + WAKE_EDGES - 1;
         end
     endtask
 
@@ -513,7 +514,7 @@ module sequencer_tb;
     // Before run rises at edge 3 a dip sleeps the macro at once. Later, a dip that an edge samples
     // restarts the count, and sleeps the macro only if en is still low when run falls.
     task automatic dip_case();
-        int dip_edges[6] = '{1, 2, 6, 7, 8, 9};
+        int dip_edges[6] = '{1, 2, WAKE_EDGES - 4, WAKE_EDGES - 3, WAKE_EDGES - 2, WAKE_EDGES - 1};
         real widths[4];
         real offset_ns;
         int falls;
@@ -533,8 +534,8 @@ module sequencer_tb;
                 raise_en();
                 await_edges(dip_edges[index]);
 
-                // Place the first dip after edge 9 across the edge that completes the count
-                if (dip_edges[index] == WAKE_TOTAL - 1 && width_index == 0)
+                // Place the first dip after the last edge but one across the edge that completes the count
+                if (dip_edges[index] == WAKE_EDGES - 1 && width_index == 0)
                     offset_ns = PERIOD_NS - 3.0;
                 else
                     offset_ns = random_ns(1.0, PERIOD_NS - 2.0);
@@ -550,7 +551,7 @@ module sequencer_tb;
                 lows = int'($floor((offset_ns + RECEIVER_NS + widths[width_index]) / PERIOD_NS));
                 if (dip_edges[index] <= SYNC_EDGES) begin
                     sleeps = 1'b1;
-                    ready_edge = WAKE_TOTAL;
+                    ready_edge = WAKE_EDGES;
                 end else begin
                     predict_dip(dip_edges[index] + 1, lows, sleeps, ready_edge);
                 end
@@ -574,7 +575,7 @@ module sequencer_tb;
                         fail($sformatf("ready %b rose at edge %0d after a %0.1f ns dip after edge %0d, expected %0d",
                                        ready, ready_rise_edge - edge_mark, widths[width_index],
                                        dip_edges[index], ready_edge));
-                    if (ready_edge == WAKE_TOTAL && (ready_rises != rises + 1 || ready_stops != stops))
+                    if (ready_edge == WAKE_EDGES && (ready_rises != rises + 1 || ready_stops != stops))
                         fail($sformatf("ready rose %0d and stopped %0d times after a dip with %0d low samples",
                                        ready_rises - rises, ready_stops - stops, lows));
                     $display("  dip of %0.1f ns after edge %0d, low samples %0d, ready at edge %0d without a power-down",
@@ -598,22 +599,22 @@ module sequencer_tb;
         rises = ready_rises;
         stops = ready_stops;
         if (offset_ns < 0.0) begin
-            await_edges(WAKE_TOTAL - 1);
+            await_edges(WAKE_EDGES - 1);
             #(PERIOD_NS + offset_ns);
         end else begin
-            await_edges(WAKE_TOTAL);
+            await_edges(WAKE_EDGES);
             #(offset_ns);
         end
         en = 1'b0;
 
         // Expect ready on the count, then a stop and a power-down with ready low
-        stop_edge = offset_ns + RECEIVER_NS < 0.0 ? WAKE_TOTAL : WAKE_TOTAL + 1;
+        stop_edge = offset_ns + RECEIVER_NS < 0.0 ? WAKE_EDGES : WAKE_EDGES + 1;
         stop_edge += STOP_EDGES - 1;
         await_bias(1'b0, RING_START_NS + (stop_edge + 3) * PERIOD_NS, seen);
         #0.001;
         if (!seen)
             fail($sformatf("en fell at %+0.2f ns from the last edge of the count, and the macro did not power down", offset_ns));
-        if (ready_rises != rises + 1 || ready_rise_edge - edge_mark != WAKE_TOTAL)
+        if (ready_rises != rises + 1 || ready_rise_edge - edge_mark != WAKE_EDGES)
             fail($sformatf("en fell at %+0.2f ns from the last edge of the count, ready rose %0d times, last at edge %0d",
                            offset_ns, ready_rises - rises, ready_rise_edge - edge_mark));
         else if (ready_stops != stops + 1 || ready_stop_edge - edge_mark != stop_edge)
@@ -696,7 +697,7 @@ module sequencer_tb;
 
         // Restart without a power-down when en returns before ready falls
         end else if (gap_edges < STOP_EDGES) begin
-            expect_rise = gap_edges + WAKE_TOTAL;
+            expect_rise = gap_edges + WAKE_EDGES;
             await_ready(1'b0, STOP_EDGES + 2, edges);
             if (edges != STOP_EDGES)
                 fail($sformatf("ready fell at rising edge %0d of clk, expected %0d", edges, STOP_EDGES));
@@ -797,7 +798,7 @@ module sequencer_tb;
         $display("Case brown-out: bias_ok falls within the count, within ready and within the stop");
 
         // Sweep the count
-        for (int edges = 0; edges < WAKE_TOTAL; edges++) begin
+        for (int edges = 0; edges < WAKE_EDGES; edges++) begin
             sleep_macro();
             raise_en();
             if (edges == 0) begin
@@ -809,7 +810,7 @@ module sequencer_tb;
             brownout_pulse();
             wake_macro("fresh count after the brown-out");
         end
-        $display("  count: after each of edges 0 to %0d, fresh count done", WAKE_TOTAL - 1);
+        $display("  count: after each of edges 0 to %0d, fresh count done", WAKE_EDGES - 1);
 
         // Sweep the time ready is high
         for (int edges = 0; edges < 4; edges++) begin

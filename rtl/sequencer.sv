@@ -10,7 +10,10 @@ module sequencer (
     output logic ready
 );
 
-    localparam logic [2:0] LAST_COUNT = 3'd7;
+    // Wake-up count
+    // The eight wake-up edges start at the first sample of en_rx high and include the two of the
+    // synchroniser, so the edge that raises ready sees a count of 5.
+    localparam logic [2:0] LAST_COUNT = 3'd5;
 
     logic       enable_meta;
     logic       enable_sync;
@@ -37,7 +40,7 @@ module sequencer (
     // A glitch of en shorter than a period gives at most one low sample, so ready holds through it.
     assign enable_held = enable_sync || enable_last;
 
-    // Count eight edges, then hold ready until the enable stays low
+    // Finish the count, then hold ready until the enable stays low
     assign counting = enable_sync && !ready;
     assign ready_next = ready ? enable_held : enable_sync && count == LAST_COUNT;
 

@@ -45,12 +45,13 @@ let ready_low_max = 1e3
 let run_low_max = 1e3
 
 * Find the edge that raises run, the eighth counted edge and the edge that reads the stop
-* bias_ok releases the reset at 100 ns, the enable passes the synchroniser on the edges at
-* 125 and 225 ns, so run rises at the fourth rising edge (325 ns) and the edges from 325 ns on
-* are counted: the eighth is the eleventh rising edge (1025 ns). The enable falls at 2 us and is read low through the synchroniser on the
-* edges at 2225 and 2325 ns, and the second low sample stops the run.
+* bias_ok releases the reset at 100 ns and the edge at 125 ns first samples the enable, so the
+* count runs from that edge, the synchroniser's edges among it. run rises at the fourth rising
+* edge (325 ns), and the eighth counted edge is the ninth rising edge (825 ns). The enable falls
+* at 2 us and is read low through the synchroniser on the edges at 2225 and 2325 ns, and the
+* second low sample stops the run.
 meas tran t_edge_run when v(clk)=$&vdd_half rise=4
-meas tran t_edge8 when v(clk)=$&vdd_half rise=11
+meas tran t_edge8 when v(clk)=$&vdd_half rise=9
 meas tran t_stop when v(clk)=$&vdd_half rise=24
 meas tran t_ready_rise when v(ready)=$&vdd_half rise=1
 meas tran t_ready_fall when v(ready)=$&vdd_half fall=1
