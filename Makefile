@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test measure-test signoff layout layout-png ring-sweep ring-need chain budget trip crossings crossing-seeds fixed-compare startup-check rule-check clean
+.PHONY: all rtl sim test measure-test signoff layout layout-png ring-sweep ring-need chain budget trip crossings monitor-share crossing-seeds fixed-compare startup-check rule-check clean
 
 all: rtl
 
@@ -29,31 +29,46 @@ ring-sweep: rtl
 	$(SIGNOFF) sim $(BUDGET) nonoverlap_alone $(BUDGET_POINTS)
 
 # Compensation budget: the ring's need, the chain's delivery, and the predicted error
+# The need is measured on the drawn ring and non-overlap generator. The chain bench probes devices by
+# their schematic names, which extraction renumbers, so it runs on the schematics.
 BUDGET := characterisation/budget.toml
-BUDGET_POINTS := --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --at vdd=1.08,1.32
+BUDGET_LOCKED := typ,slow_cold,slow_hot,fast_cold,fast_hot
+BUDGET_CROSSINGS := slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
+BUDGET_SUPPLIES := 1.08,1.32
+BUDGET_POINTS := --corner $(BUDGET_LOCKED) --at vdd=$(BUDGET_SUPPLIES)
+BUDGET_ALL_POINTS := --corner $(BUDGET_LOCKED),$(BUDGET_CROSSINGS) --at vdd=$(BUDGET_SUPPLIES)
+BUDGET_JOBS ?= 2
+BUDGET_LOGS ?= build/budget
+BUDGET_RUNS ?= build/signoff
 
-ring-need:
-	@mkdir -p build/budget
-	$(SIGNOFF) sim $(BUDGET) ring_need $(BUDGET_POINTS) --out build/signoff/ring_need > build/budget/ring_need.log; \
-	  status=$$?; cat build/budget/ring_need.log; exit $$status
+ring-need: layout
+	@mkdir -p $(BUDGET_LOGS)
+	$(SIGNOFF) sim $(BUDGET) ring_need $(BUDGET_ALL_POINTS) -j $(BUDGET_JOBS) --out $(BUDGET_RUNS)/ring_need > $(BUDGET_LOGS)/ring_need.log; \
+	  status=$$?; cat $(BUDGET_LOGS)/ring_need.log; exit $$status
 
 chain:
-	@mkdir -p build/budget
-	$(SIGNOFF) sim $(BUDGET) chain $(BUDGET_POINTS) --out build/signoff/chain > build/budget/chain.log; \
-	  status=$$?; cat build/budget/chain.log; exit $$status
+	@mkdir -p $(BUDGET_LOGS)
+	$(SIGNOFF) sim $(BUDGET) chain --schematic $(BUDGET_ALL_POINTS) -j $(BUDGET_JOBS) --out $(BUDGET_RUNS)/chain > $(BUDGET_LOGS)/chain.log; \
+	  status=$$?; cat $(BUDGET_LOGS)/chain.log; exit $$status
 
 budget: ring-need chain
-	$(PYTHON) characterisation/budget.py build/budget/ring_need.log build/budget/chain.log
+	$(PYTHON) characterisation/budget.py $(BUDGET_LOGS)/ring_need.log $(BUDGET_LOGS)/chain.log \
+	  --locked $(BUDGET_LOCKED) --crossings $(BUDGET_CROSSINGS) --vdd $(BUDGET_SUPPLIES)
 
 # Find the supply at which bias_ok rises on a slow ramp, at every corner
 trip:
 	$(SIGNOFF) sim $(BUDGET) trip --corner typ,slow_cold,slow_hot,fast_cold,fast_hot
 
-# Run the bias chain and the clock at the crossings of the passive corners
-# The chain bench probes devices by their schematic names, so it runs on the schematic ring.
-crossings: rtl
-	$(SIGNOFF) sim characterisation/crossings.toml chain --schematic --at vdd=1.08,1.32
-	$(SIGNOFF) sim characterisation/crossings.toml clock --at vdd=1.08,1.32
+# Run the clock on the drawn core at the crossings of the passive corners
+# The chain at the crossings is part of make chain.
+crossings: rtl layout
+	$(SIGNOFF) sim characterisation/crossings.toml clock --at vdd=$(BUDGET_SUPPLIES)
+
+# Run the tuned clock, the clock with vctrl held and the clock with vmon held, at the ten points
+monitor-share: rtl layout
+	@mkdir -p $(BUDGET_LOGS)
+	$(SIGNOFF) sim characterisation/fixed.toml clock fixed held_vmon $(BUDGET_POINTS) -j $(BUDGET_JOBS) --out $(BUDGET_RUNS)/monitor_share > $(BUDGET_LOGS)/monitor_share.log; \
+	  status=$$?; cat $(BUDGET_LOGS)/monitor_share.log; exit $$status
 
 # Run the clock with mismatch at the slow and fast extremes
 crossing-seeds: rtl

@@ -119,10 +119,12 @@ The characterisation targets below run outside CI, and their results are recorde
 
 | Command | What it does |
 |---|---|
-| `make budget` | the ring's need for 10 MHz (`make ring-need`), the bias chain's delivery (`make chain`) and the predicted frequency error at the ten corner points |
+| `make budget` | the ring's need for 10 MHz on the drawn ring (`make ring-need`), the bias chain's delivery (`make chain`), and the predicted frequency error with its mismatch sigma at the ten locked points and the eight crossings |
+| `make chain` | the bias chain's operating point at the same eighteen points, with vmon, vctrl, the delivered current, the saturation margin of every chain device and the rail current's sensitivity to its threshold |
 | `make trip` | the supply at which bias_ok rises on a 20 us ramp, at every corner |
 | `make fixed-compare` | the clock with the bias tuning and with vctrl held at its typical value, at the ten points |
-| `make crossings` | the bias chain and the clock at the crossings of the passive and transistor corners |
+| `make monitor-share` | the clock with the bias tuning, with vctrl held and with vmon held at their typical values, at the ten points, into `build/budget/monitor_share.log` |
+| `make crossings` | the clock on the drawn core at the crossings of the passive and transistor corners |
 | `make crossing-seeds` | the clock with 20 mismatch samples at slow_cold and fast_hot |
 | `make ring-sweep`, `make startup-check` | the ring alone against vctrl, supply and heat, and the start-up with en tied to vdd |
 | `make temp-sweep` | the clock with the bias tuning and with vctrl held, at tt, ss and ff over five temperatures |

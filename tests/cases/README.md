@@ -79,3 +79,8 @@ A ramp record adds the supply column `v(vdd)`, which rises linearly from 0 to 1.
 | ramp_no_supply | no supply column | fails |
 | ramp_ready_falls | ready falls after the last cycle and stays low | fails |
 | ramp_cut_midline, ramp_garbled_word | ramp_clean with its last line cut, or with a malformed number | fail |
+
+## Budget logs
+
+The `budget_*.log` files are short logs of `signoff sim` runs of the ring need and chain benches, typed by hand for `tests/test_budget.py`. `budget_need.log` and `budget_chain.log` hold two points with a known predicted error and mismatch term. The others each break one thing: a point missing from the chain log, a garbled value, a run that reports an error, and a missing margin figure.
+
