@@ -16,8 +16,8 @@ xload vdd out vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xbias bias_drain vctrl bias_source vss sg13_lv_nmos w=5.1u l=4.2u ng=1 as=1.73p ad=1.73p ps=10.9u pd=10.9u ; about 21 um2 for matching, saturated by 110 mV or more at slow_hot, 1.08 V
 xdegenerate bias_source vss vss rppd w=1u l=57.7u b=0 ; R_B, 15 kOhm, takes part of the bias device's own process and heat off the current
 xbias_switch vbp sleep_b bias_drain vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on the drain side, so its drop does not move the current
-xdiode vbp vbp diode_source vdd sg13_lv_pmos w=6.4u l=0.8u ng=4 as=1.36p ad=1.09p ps=10.3u pd=8.04u ; four rail devices, same finger and length, so the ratio holds over process and heat
-xdiode_switch diode_source sleep vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide for a drop of a few mV, long for low leakage in sleep
+xdiode vbp vbp diode_source vdd sg13_lv_pmos w=6.4u l=0.8u ng=4 as=2.18p ad=1.22p ps=15.5u pd=7.9u ; four rail devices, same finger and length, drawn among the stages so the ratio holds over process, heat and gradients
+xdiode_switch diode_source sleep vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; wide for a drop of a few mV, long for low leakage in sleep
 xclamp vbp sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the rails fully on in sleep
 
 * First stage, a NAND of n17 with sleep_b and bias_ok

@@ -2,6 +2,7 @@
 """Ring oscillator layout"""
 
 import math
+import sys
 from pathlib import Path
 
 from layout_kit import (
@@ -10,18 +11,30 @@ from layout_kit import (
 )
 
 # Sizes of circuits/ring.sp that the compensation sets
-BIAS_W, BIAS_L = 5.1, 4.2                 # xbias
+BIAS_W, BIAS_L, BIAS_NG = 5.1, 4.2, 1     # xbias
 DEGENERATE_W, DEGENERATE_L = 1.0, 57.7    # xdegenerate
 LOAD_W, LOAD_L = 1.0, 1.0                 # xload and xload1
 STARVE_W, STARVE_NG = 1.6, 1              # xstarve, xstarve1 and xbuffer_starve
 DIODE_W, DIODE_NG = 6.4, 4                # xdiode
+DIODE_SWITCH_W, DIODE_SWITCH_L = 4.0, 0.4 # xdiode_switch
 RAIL_L = 0.8                              # length of the rail devices and the diode
 
+# Check the bias finger
+# The kit's PCell draws a finger under 0.3 um that is no multiple of 10 nm without contacts, and no warning.
+BIAS_FINGER = BIAS_W / BIAS_NG
+if BIAS_FINGER < 0.15 or (BIAS_FINGER < 0.3 and abs(BIAS_FINGER * 100 - round(BIAS_FINGER * 100)) > 1e-6):
+    sys.exit(f"layout_ring: error: the bias NMOS finger of {BIAS_FINGER:.4g} um cannot be drawn; "
+             "it must be 0.15 um or more, and a multiple of 10 nm under 0.3 um")
+
 # Turn the rail device across the row, so its rail and drain rows alternate and its gates join on the left
+# The diode is drawn as two halves of its fingers, one in each row, in the same turn.
 STARVE = pmos(STARVE_W, RAIL_L, STARVE_NG)
+DIODE_HALF = pmos(DIODE_W / 2, RAIL_L, DIODE_NG // 2)
 LOAD = pmos(LOAD_W, LOAD_L)
 FINGER_W = STARVE_W / STARVE_NG
+DIODE_FINGER = DIODE_W / DIODE_NG
 STARVE_ROWS = [centre(column) for column in STARVE[1].columns]
+DIODE_ROWS = [centre(column) for column in DIODE_HALF[1].columns]
 
 # Set the levels of row A, from its vss rail up to the fold that row B mirrors
 RAIL_TOP = 0.56
@@ -33,8 +46,12 @@ RAIL_Y = PMOS_BOTTOM + STARVE_ROWS[0]
 OUT_Y = PMOS_BOTTOM + STARVE_ROWS[1]
 BIAS_CONTACT_Y = round((RAIL_Y + OUT_Y) / 2, 2)
 LOAD_BOTTOM = OUT_Y + 0.34
-SUPPLY_BOTTOM = max(LOAD_BOTTOM + LOAD_W + 0.1, PMOS_BOTTOM + STARVE_ROWS[-1] + 0.35)
-IMPLANT_TOP = max(PMOS_BOTTOM + STARVE[1].active.right + 0.18, LOAD_BOTTOM + LOAD_W + 0.3)
+SWITCH_GATE_Y = 1.1
+SOURCE_LINK_Y = 3.5
+SUPPLY_BOTTOM = max(LOAD_BOTTOM + LOAD_W + 0.1, PMOS_BOTTOM + STARVE_ROWS[-1] + 0.35,
+                    PMOS_BOTTOM + DIODE_ROWS[-1] + 0.35)
+IMPLANT_TOP = max(PMOS_BOTTOM + STARVE[1].active.right + 0.18, PMOS_BOTTOM + DIODE_HALF[1].active.right + 0.18,
+                  LOAD_BOTTOM + LOAD_W + 0.3)
 FOLD = max(SUPPLY_BOTTOM + 0.4, IMPLANT_TOP + 0.4)
 
 # Set the columns of a stage
@@ -52,6 +69,15 @@ def pull_down(parent, w, l, drain_x, to_rail=True):
     if to_rail:
         vwire(parent, METAL1, centre(device.columns[0]), RAIL_TOP / 2, device.columns[0].top)
     return device
+
+
+def rail_gates(parent, x, device):
+    """Gates of a rail device or diode half, joined on the left and taken up to the vbp strap."""
+    bias_x = x + STARVE_X - 0.23
+    rect(parent, GATPOLY, bias_x - 0.15, device.gates[0].bottom, x + STARVE_X - 0.08, device.gates[-1].top)
+    contact(parent, bias_x, BIAS_CONTACT_Y)
+    via(parent, bias_x, BIAS_CONTACT_Y)
+    vwire(parent, METAL2, bias_x, BIAS_CONTACT_Y, FOLD, 0.2)
 
 
 def draw_stage(parent, x, up_w=1.0, down=(0.15, 0.6), load=True, stub=True, stacked=False, input_x=INPUT_X, tie=True):
@@ -81,11 +107,7 @@ def draw_stage(parent, x, up_w=1.0, down=(0.15, 0.6), load=True, stub=True, stac
         vwire(parent, METAL2, link_x, RAIL_Y, level(rails[-1]), 0.2)
 
     # Take the rail gates up to the vbp strap
-    bias_x = x + STARVE_X - 0.23
-    rect(parent, GATPOLY, bias_x - 0.15, starve.gates[0].bottom, x + STARVE_X - 0.08, starve.gates[-1].top)
-    contact(parent, bias_x, BIAS_CONTACT_Y)
-    via(parent, bias_x, BIAS_CONTACT_Y)
-    vwire(parent, METAL2, bias_x, BIAS_CONTACT_Y, FOLD, 0.2)
+    rail_gates(parent, x, starve)
 
     # Join the drain rows to the output column, which rises from the pull-down
     for row in drains:
@@ -114,6 +136,40 @@ def straight_gate(parent, upper, lower, y):
     """Gate shared by a PMOS above and an NMOS below, contacted at y."""
     rect(parent, GATPOLY, upper.left, lower.top - 0.01, upper.right, upper.bottom + 0.01)
     contact(parent, centre(upper), y)
+
+
+def draw_diode(parent):
+    """Half of the diode and of its source switch, drawn where a stage has its pull-up and rail device."""
+    # Place the switch half in the pull-up's place and two fingers in the rail device's
+    # The whole switch does not fit beside the fingers, so each row carries half of it in parallel.
+    switch = place(parent, pmos(DIODE_SWITCH_W / 2, DIODE_SWITCH_L), 0.0, PMOS_BOTTOM)
+    diode = place(parent, DIODE_HALF, STARVE_X + DIODE_FINGER, PMOS_BOTTOM, R90)
+    sources, drains = diode.columns[0::2], diode.columns[1::2]
+
+    # Take the diode gates up to the vbp strap, as in a stage
+    rail_gates(parent, 0.0, diode)
+
+    # Join the switch drain to both source rows
+    drain_x = centre(switch.columns[1])
+    vwire(parent, METAL1, drain_x, switch.columns[1].bottom, level(sources[-1]) + 0.08)
+    for row in sources:
+        hwire(parent, METAL1, level(row), drain_x - 0.08, STARVE_X + 0.2, 0.16)
+    via(parent, drain_x, SOURCE_LINK_Y, METAL3)
+
+    # Take the drain row up to the vbp strap
+    for row in drains:
+        via(parent, STARVE_X + 1.2, level(row))
+        vwire(parent, METAL2, STARVE_X + 1.2, level(row), FOLD, 0.2)
+
+    # Raise the switch source to vdd, and contact its gate below the input wire that crosses the cell
+    vwire(parent, METAL1, centre(switch.columns[0]), switch.columns[0].bottom, SUPPLY_BOTTOM + 0.1)
+    gate = switch.gates[0]
+    rect(parent, GATPOLY, centre(gate) - 0.15, SWITCH_GATE_Y, centre(gate) + 0.15, gate.bottom + 0.01)
+    contact(parent, centre(gate), SWITCH_GATE_Y)
+    via(parent, centre(gate), SWITCH_GATE_Y, METAL3)
+
+    ptap(parent, 0.3, 0.08)
+    return switch, drain_x
 
 
 print("layout_ring: drawing the stages")
@@ -162,17 +218,37 @@ CLK_X = centre(buffer_up.columns[1])
 vwire(buffer, METAL1, CLK_X, buffer_down.columns[1].bottom, buffer_up.columns[1].top)
 vwire(buffer, METAL1, centre(buffer_up.columns[0]), buffer_up.columns[0].bottom, SUPPLY_BOTTOM + 0.1)
 
+# Draw the diode cell
+diode_cell = layout.create_cell("diode_half")
+diode_switch, SWITCH_DRAIN_X = draw_diode(diode_cell)
+SWITCH_GATE_X = centre(diode_switch.gates[0])
+
 # Place the rows
 # Row A runs left to right from the first stage to stage 9, and row B, turned by 180 degrees,
-# returns from stage 10 to stage 17 and the buffer, so stage 17 ends above stage 1.
+# returns from stage 10 to stage 17 and the buffer, so stage 17 ends above stage 1. The diode
+# halves take one column in the middle of both rows, so the mirror sees the rail devices' own
+# neighbourhood on both sides.
+DIODE_COLUMN = 6
+ROW_END = 11 * PITCH
+
+
+def column_of(base):
+    return base + (base >= DIODE_COLUMN)
+
+
+def insert(cell, x, y, turn=R0):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, db.DVector(x, y))))
+
+
 top = layout.create_cell("ring")
-ROW_END = 10 * PITCH
-top.insert(db.DCellInstArray(first.cell_index(), db.DTrans(R0, db.DVector(0, 0))))
+insert(first, 0, 0)
 for index in range(2, 10):
-    top.insert(db.DCellInstArray(stage.cell_index(), db.DTrans(R0, db.DVector(index * PITCH, 0))))
+    insert(stage, column_of(index) * PITCH, 0)
 for index in range(10, 18):
-    top.insert(db.DCellInstArray(stage.cell_index(), db.DTrans(R180, db.DVector((20 - index) * PITCH, 2 * FOLD))))
-top.insert(db.DCellInstArray(buffer.cell_index(), db.DTrans(R180, db.DVector(2 * PITCH, 2 * FOLD))))
+    insert(stage, (column_of(19 - index) + 1) * PITCH, 2 * FOLD, R180)
+insert(buffer, 2 * PITCH, 2 * FOLD, R180)
+insert(diode_cell, DIODE_COLUMN * PITCH, 0)
+insert(diode_cell, (DIODE_COLUMN + 1) * PITCH, 2 * FOLD, R180)
 
 
 def mirror_y(y):
@@ -193,24 +269,34 @@ via(top, DROP_X, INPUT_Y, METAL3)
 via(top, DROP_X, mirror_y(INPUT_Y), METAL3)
 vwire(top, METAL3, DROP_X, INPUT_Y, mirror_y(INPUT_Y), 0.2)
 
+# Carry the outputs beside the diode column across it, n5 in row A and n13 in row B
+DIODE_LEFT, DIODE_RIGHT = DIODE_COLUMN * PITCH, (DIODE_COLUMN + 1) * PITCH
+hwire(top, METAL1, INPUT_Y, DIODE_LEFT - PITCH + OUT_X - 0.08, DIODE_LEFT + OUT_X + 0.08)
+hwire(top, METAL1, mirror_y(INPUT_Y), DIODE_RIGHT - OUT_X - 0.08, DIODE_RIGHT + PITCH - OUT_X + 0.08)
+
+# Join the two halves' switch drains across the fold on Metal3
+row_a_x, row_b_x = DIODE_LEFT + SWITCH_DRAIN_X, DIODE_RIGHT - SWITCH_DRAIN_X
+vwire(top, METAL3, row_a_x, SOURCE_LINK_Y, FOLD, 0.2)
+hwire(top, METAL3, FOLD, row_a_x - 0.1, row_b_x + 0.1)
+vwire(top, METAL3, row_b_x, FOLD, mirror_y(SOURCE_LINK_Y), 0.2)
+
 print("layout_ring: drawing the bias branch")
 
 # Place the bias branch at the right end
-# The clamp and the bias switch form a column, with the bias NMOS beside them and then the diode,
-# turned upright, with its switch in a well of their own. The rppd lies under the ground rail of
-# row A and grows to the left, so a new bias size moves nothing in the rows.
+# The clamp and the bias switch form a column, with the bias NMOS beside them, upright on the
+# ground rail of row A. It grows to the right and up with its size, so a new size moves nothing
+# in the rows. The rppd lies along the bottom of the block, under the ground rail, from the
+# block's left edge.
 BIAS_X = ROW_END + 3.2
 clamp = place(top, nmos(0.3, 0.13), BIAS_X + 0.81, NMOS_METAL_BOTTOM, MIRROR)
 bias_switch = place(top, nmos(1.0, 0.13), BIAS_X + 0.81, 2.0, MIRROR)
-bias_variant = nmos(BIAS_W, BIAS_L)
-bias = place(top, bias_variant, BIAS_X + 1.6 + bias_variant[1].active.right, 1.0, MIRROR)
-RESISTOR_END = centre(bias.columns[0])
-resistor = place(top, pcell("rppd", w=DEGENERATE_W, l=DEGENERATE_L, b=0), RESISTOR_END - 0.28, -1.0 - DEGENERATE_W, R90)
-diode_variant = pmos(DIODE_W, RAIL_L, DIODE_NG)
-DIODE_X = bias.active.right + 1.5
-diode = place(top, diode_variant, DIODE_X + DIODE_W / DIODE_NG, 2.0, R90)
-SWITCH_X = DIODE_X + 2.4
-diode_switch = place(top, pmos(4.0, 0.4), SWITCH_X + 1.08, FOLD - 1.0, MIRROR)
+BIAS_LEFT = BIAS_X + 2.1
+BIAS_BOTTOM = 1.22
+bias = place(top, nmos(float(BIAS_W), float(BIAS_L), int(BIAS_NG)), BIAS_LEFT, BIAS_BOTTOM)
+degenerate_variant = pcell("rppd", w=DEGENERATE_W, l=DEGENERATE_L, b=0)
+RESISTOR_Y = -1.0 - DEGENERATE_W
+resistor_left = (db.DTrans(R90) * degenerate_variant[0].dbbox()).left
+resistor = place(top, degenerate_variant, -1.84 - resistor_left, RESISTOR_Y, R90)
 
 # Join the clamp and bias switch drains to the vbp strap on Metal2
 vbp_x = centre(clamp.columns[1])
@@ -228,6 +314,16 @@ rect(top, GATPOLY, gate.left, CLAMP_CONTACT_Y - 0.15, SLEEP_X, CLAMP_CONTACT_Y +
 contact(top, SLEEP_X, CLAMP_CONTACT_Y)
 via(top, SLEEP_X, CLAMP_CONTACT_Y, METAL3)
 
+# Feed sleep to the diode switches on Metal3, along the ground rail of row A and up the diode column
+# The riser runs at the right edge of the column, clear of the Metal3 that joins the switch drains.
+RISER_X = DIODE_RIGHT - 0.25
+row_b_gate_x = DIODE_RIGHT - SWITCH_GATE_X
+vwire(top, METAL3, SLEEP_X, RAIL_TOP / 2, CLAMP_CONTACT_Y, 0.2)
+hwire(top, METAL3, RAIL_TOP / 2, RISER_X - 0.1, SLEEP_X + 0.1)
+vwire(top, METAL3, RISER_X, RAIL_TOP / 2, mirror_y(SWITCH_GATE_Y), 0.2)
+hwire(top, METAL3, SWITCH_GATE_Y, DIODE_LEFT + SWITCH_GATE_X, RISER_X + 0.1)
+hwire(top, METAL3, mirror_y(SWITCH_GATE_Y), row_b_gate_x, RISER_X + 0.1)
+
 # Contact the bias switch gate, sleep_b, to its left and feed it along the bottom of row A on Metal2
 SLEEP_B_X = BIAS_X - 0.45
 SWITCH_CONTACT_Y = bias_switch.active.top + 0.45
@@ -242,95 +338,69 @@ via(top, sleep_b_x, SIDE_CONTACT_Y)
 vwire(top, METAL2, sleep_b_x, RAIL_TOP / 2, SIDE_CONTACT_Y, 0.2)
 hwire(top, METAL2, RAIL_TOP / 2, sleep_b_x - 0.1, SLEEP_B_X + 0.1, 0.3)
 
-# Join the bias drain to the switch, and the bias source to the rppd under the rail
-BIAS_DRAIN_Y = 2.2
-drain, source = bias.columns[1], bias.columns[0]
-vwire(top, METAL1, centre(drain), drain.bottom, BIAS_DRAIN_Y + 0.08)
-hwire(top, METAL1, BIAS_DRAIN_Y, centre(bias_switch.columns[0]) - 0.08, centre(drain) + 0.08, 0.16)
-source_end, ground_end = resistor.columns[0], resistor.columns[-1]
-via(top, centre(source), source.bottom + 0.3)
-via(top, centre(source_end), level(source_end))
-vwire(top, METAL2, centre(source), level(source_end), source.bottom + 0.3, 0.2)
+# Join the bias gates in a bar below the device, contacted on its left for vctrl
+# The sources drop on Metal2 across the bar and the ground rail to the rppd, and the drains rise to a bar above.
+VCTRL_X, VCTRL_Y = BIAS_LEFT - 0.3, 0.9
+rect(top, GATPOLY, VCTRL_X - 0.15, VCTRL_Y - 0.15, bias.gates[-1].right, bias.gates[0].bottom + 0.01)
+contact(top, VCTRL_X, VCTRL_Y)
+
+# Join the bias sources to the rppd's right end, and its left end to the ground rail
+ground_end, source_end = sorted(resistor.columns, key=lambda box: box.left)
+source_link_y = level(source_end)
+for column in bias.columns[0::2]:
+    via(top, centre(column), column.bottom + 0.3)
+    vwire(top, METAL2, centre(column), source_link_y, column.bottom + 0.3, 0.2)
+via(top, centre(source_end), source_link_y)
+hwire(top, METAL2, source_link_y, centre(bias.columns[0]) - 0.1, centre(source_end) + 0.1)
 vwire(top, METAL1, centre(ground_end), level(ground_end), RAIL_TOP / 2, 0.3)
 
-# Contact the bias gate, vctrl, above it
-gate = bias.gates[0]
-VCTRL_Y = bias.active.top + 0.45
-rect(top, GATPOLY, centre(gate) - 0.15, gate.top - 0.01, centre(gate) + 0.15, VCTRL_Y)
-contact(top, centre(gate), VCTRL_Y)
+# Join the bias drains above the device, and take them to the bias switch
+BIAS_DRAIN_Y = bias.active.top + 0.28
+drains = bias.columns[1::2]
+for column in drains:
+    vwire(top, METAL1, centre(column), column.top, BIAS_DRAIN_Y)
+BIAS_RISER_X = BIAS_X + 1.6
+switch_source = bias_switch.columns[0]
+link_y = min(max(BIAS_DRAIN_Y, switch_source.bottom + 0.1), switch_source.top - 0.1)
+hwire(top, METAL1, BIAS_DRAIN_Y, BIAS_RISER_X - 0.1, centre(drains[-1]) + 0.08)
+hwire(top, METAL1, link_y, centre(switch_source) - 0.08, BIAS_RISER_X + 0.1)
+if link_y != BIAS_DRAIN_Y:
+    vwire(top, METAL1, BIAS_RISER_X, link_y, BIAS_DRAIN_Y, 0.2)
 
-# Join the diode's gates and drain rows in a strip on its left, and its source rows on its right
-STRIP_X = DIODE_X - 0.35
-rect(top, GATPOLY, DIODE_X - 0.55, diode.gates[0].bottom, DIODE_X - 0.08, diode.gates[-1].top)
-for gate in diode.gates:
-    rect(top, CONT, STRIP_X - 0.08, level(gate) - 0.08, STRIP_X + 0.08, level(gate) + 0.08)
-vwire(top, METAL1, STRIP_X, diode.active.bottom, diode.active.top, 0.3)
-for row in diode.columns[1::2]:
-    hwire(top, METAL1, level(row), STRIP_X, row.left + 0.1, 0.16)
-SOURCE_X = DIODE_X + DIODE_W / DIODE_NG + 0.35
-vwire(top, METAL1, SOURCE_X, diode.active.bottom, diode.active.top, 0.3)
-for row in diode.columns[0::2]:
-    hwire(top, METAL1, level(row), row.right - 0.1, SOURCE_X, 0.16)
+# Tie the substrate along the bias NMOS, under it on the rail at most 10 um apart, and up its right side
+span = bias.active.right - 0.8 - BIAS_LEFT
+steps = math.ceil(span / 10) if span > 1.5 else 0
+for index in range(steps + 1):
+    ptap(top, round(BIAS_LEFT + (span * index / steps if steps else 0), 2), 0.08)
+TIE_X = bias.active.right + 0.5
+place(top, pcell("ptap1", w=0.8, l=round(bias.active.top - 0.08, 3)), TIE_X, 0.08)
 
-# Join the diode to the vbp strap
-via(top, STRIP_X, FOLD)
+# Draw the vdd band along the fold
+rect(top, METAL1, -1.84, SUPPLY_BOTTOM, BIAS_X - 1.0, mirror_y(SUPPLY_BOTTOM))
 
-# Join the diode switch to the source strip, and its gate to sleep at the clamp on Metal3
-switch_drain, switch_source = diode_switch.columns[1], diode_switch.columns[0]
-for y in (switch_drain.bottom + 0.5, switch_drain.top - 0.5):
-    hwire(top, METAL1, y, SOURCE_X, centre(switch_drain), 0.2)
-gate = diode_switch.gates[0]
-SWITCH_GATE_Y = gate.bottom - 0.27
-rect(top, GATPOLY, centre(gate) - 0.15, SWITCH_GATE_Y, centre(gate) + 0.15, gate.bottom + 0.01)
-contact(top, centre(gate), SWITCH_GATE_Y)
-via(top, centre(gate), SWITCH_GATE_Y, METAL3)
-hwire(top, METAL3, CLAMP_CONTACT_Y, SLEEP_X - 0.1, centre(gate) + 0.1)
-vwire(top, METAL3, centre(gate), CLAMP_CONTACT_Y, SWITCH_GATE_Y, 0.2)
-
-# Draw the vdd band along the fold, and carry vdd on Metal2 to the switch source
-SUPPLY_X = BIAS_X - 1.08
-SUPPLY_LINK_Y = FOLD + 1.67
-rect(top, METAL1, -1.84, SUPPLY_BOTTOM, SUPPLY_X + 0.08, mirror_y(SUPPLY_BOTTOM))
-vwire(top, METAL1, SUPPLY_X, FOLD, SUPPLY_LINK_Y + 0.1)
-via(top, SUPPLY_X, SUPPLY_LINK_Y)
-via(top, centre(switch_source), SUPPLY_LINK_Y)
-hwire(top, METAL2, SUPPLY_LINK_Y, SUPPLY_X, centre(switch_source), 0.2)
-
-# Tie the diode well above the diode, where the tie's nBuLay only widens the one the kit derives (NBL.a)
-TIE_X = DIODE_X + 1.0
-TIE_Y = max(diode.active.top, diode_switch.active.top) + 0.4
-ntap(top, TIE_X, TIE_Y)
-vwire(top, METAL1, centre(switch_source), switch_source.top, TIE_Y + 0.5, 0.2)
-hwire(top, METAL1, TIE_Y + 0.5, TIE_X + 0.5, centre(switch_source) + 0.1, 0.3)
-
-# Draw the ground rails, joined at the left end, row A's over the whole rppd
-rect(top, METAL1, min(-1.84, ground_end.left - 0.2), 0, diode_switch.active.right + 0.5, RAIL_TOP)
+# Draw the ground rails, joined at the left end, row A's under the whole bias branch
+rect(top, METAL1, -1.84, 0, TIE_X + 1.1, RAIL_TOP)
 rect(top, METAL1, -1.84, mirror_y(RAIL_TOP), ROW_END + 2.5, mirror_y(0))
 via(top, -1.1, RAIL_TOP / 2)
 via(top, -1.1, mirror_y(RAIL_TOP / 2))
 vwire(top, METAL2, -1.1, RAIL_TOP / 2, mirror_y(RAIL_TOP / 2), 0.3)
 
-# Draw the vbp strap along the fold, from the first stage to the diode
+# Draw the vbp strap along the fold, from the first stage to the clamp
 strap_left = min(PITCH + STARVE_X - 0.23, 2 * PITCH - STARVE_X + 0.23) - 0.1
-rect(top, METAL2, strap_left, FOLD - 0.25, STRIP_X + 0.15, FOLD + 0.25)
+rect(top, METAL2, strap_left, FOLD - 0.25, vbp_x + 0.1, FOLD + 0.25)
 
-# Draw the wells and the PMOS implant, and tie the wells and the substrate
+# Draw the well and the PMOS implant, and tie the well and the substrate
 # The implant of each row stops short of the fold, so the ties in the middle of the rows fit there
 # and keep LU.a. Each lies inside the nBuLay that the kit derives under the wide well (NBL.b).
 rect(top, NWELL, -1.84, WELL_BOTTOM, BIAS_X - 0.9, mirror_y(WELL_BOTTOM))
-rect(top, NWELL, DIODE_X - 0.31, diode.active.bottom - 0.31, diode_switch.active.right + 0.31, TIE_Y + 1.24)
 rect(top, PSD, 0.2, PMOS_BOTTOM - 0.3, ROW_END + 0.3, IMPLANT_TOP)
 rect(top, PSD, 0.2, mirror_y(IMPLANT_TOP), ROW_END + 0.3, mirror_y(PMOS_BOTTOM - 0.3))
-rect(top, PSD, DIODE_X - 0.3, diode.active.bottom - 0.3, DIODE_X + DIODE_W / DIODE_NG + 0.3, diode.active.top + 0.3)
-rect(top, PSD, DIODE_X - 0.3, diode_switch.active.bottom - 0.3, diode_switch.active.right + 0.3,
-     diode_switch.active.top + 0.3)
 tie_length = mirror_y(IMPLANT_TOP) - IMPLANT_TOP - 0.12
-for index in (3, 6):
+for index in (3, 8):
     ntap(top, index * PITCH + PITCH / 2 - 0.5, FOLD - tie_length / 2, tie_length)
 ntap(top, -1.6, FOLD - 0.5)
 ptap(top, -1.5, 0.08)
 ptap(top, -1.5, mirror_y(0.48))
-ptap(top, bias.active.right + 0.3, 0.08)
 
 # Label the ports
 port(top, "vdd", METAL1, -1.1, FOLD)
@@ -338,7 +408,7 @@ port(top, "vss", METAL1, -0.5, RAIL_TOP / 2)
 port(top, "sleep", METAL1, SLEEP_X, CLAMP_CONTACT_Y)
 port(top, "sleep_b", METAL2, SLEEP_B_X, RAIL_TOP / 2)
 port(top, "bias_ok", METAL1, centre(hold.gates[0]), SIDE_CONTACT_Y)
-port(top, "vctrl", METAL1, centre(bias.gates[0]), VCTRL_Y)
+port(top, "vctrl", METAL1, VCTRL_X, VCTRL_Y)
 port(top, "vbp", METAL2, PITCH + STARVE_X, FOLD)
 port(top, "clk", METAL1, 2 * PITCH - CLK_X, mirror_y(2.4))
 
