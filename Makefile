@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim test measure-test signoff layout layout-png ring-sweep ring-need chain budget trip crossings monitor-share crossing-seeds fixed-compare startup-check rule-check clean
+.PHONY: all rtl sim test measure-test signoff layout layout-png ring-sweep ring-need chain budget trip crossings monitor-share crossing-seeds wake-seeds fixed-compare startup-check rule-check clean
 
 all: rtl
 
@@ -73,6 +73,10 @@ monitor-share: rtl layout
 # Run the clock with mismatch at the slow and fast extremes
 crossing-seeds: rtl
 	$(SIGNOFF) sim signoff/clkgen.toml clock --corner slow_cold,fast_hot --samples 20
+
+# Run the wake-up with 20 mismatch samples at slow_cold, whose wake-up is the longest
+wake-seeds: rtl layout
+	$(SIGNOFF) sim characterisation/wake.toml wake --corner slow_cold --samples 20 -j $(BUDGET_JOBS) --out $(BUDGET_RUNS)/wake_seeds
 
 # Compare the tuned clock with vctrl held at its typical value
 fixed-compare: rtl

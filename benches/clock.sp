@@ -16,7 +16,7 @@ xdut vdd 0 en phi1 phi2 ready clkgen
 XC1 phi1 0 cap_cmim w=11.5u l=11.5u
 XC2 phi2 0 cap_cmim w=11.5u l=11.5u
 
-.tran 0.1n 2.8u 0 0.2n uic
+.tran 0.1n 2.6u 0 0.2n uic
 .save v(en) v(phi1) v(phi2) v(ready)
 
 .control

@@ -281,16 +281,24 @@ The bias tuning of the first cut made the corner spread worse than a fixed bias 
 lost in a triode common-source device" above), so the chain was redesigned from a budget, block by
 block, before any whole-macro run. Two characterisation targets give it:
 
-- ``make ring-need`` runs the ring alone with its bias NMOS held off and an ideal current drawn from
-  vbp (a characterisation device only), stepping the current and measuring four periods at each
-  level, and prints the diode current for 10 MHz and d ln f / d ln I at the ten points (five
-  corners at 1.08 and 1.32 V).
-- ``make chain`` runs the monitor, the scaler and the ring's bias branch at their operating point
-  at the same ten points and prints vmon, vctrl, the bias current and the saturation margin of the
-  mirror, the follower, the common-source device and the bias NMOS.
+- ``make ring-need`` runs the drawn ring and non-overlap generator, extracted, with the bias NMOS
+  held off and an ideal current drawn from vbp (a characterisation device only), stepping the
+  current and measuring four periods at each level, and prints the diode current for 10 MHz and
+  d ln f / d ln I.
+- ``make chain`` runs the schematic monitor, scaler and ring bias branch at their operating point
+  and prints vmon, vctrl, the delivered current and the saturation margin of every chain device (the
+  monitor's sense PMOS, sense NMOS and mirror, the follower, the common-source device, the bias NMOS
+  and the diode). It then shifts the threshold of each chain device by 1 mV in turn (``alter`` of
+  the kit's delvto) and prints the change of a replica rail device's current, in %/mV.
 
-``make budget`` runs both and prints the predicted frequency error at each point,
-(I_delivered / I_needed)^(d ln f / d ln I) - 1.
+Both run at eighteen points: the five locked corners and the four crossings of the passive corners
+(ss with bcs, ff with wcs, at -40 and 125 C), each at 1.08 and 1.32 V. ``make budget`` runs both and
+prints at each point the predicted frequency error, (I_delivered / I_needed)^(d ln f / d ln I) - 1,
+the least saturation margin with its device, and the frequency sigma of the chain's offsets: each
+device's sensitivity times its threshold sigma from the kit's mismatch constants (3.9 mV um for
+NMOS and 2.2 mV um for PMOS over the square root of its gate area), summed in quadrature and taken
+to frequency through the slope. The attempts 1 to 4 below ran at the ten locked points only, on the
+schematic ring.
 
 Attempt 1, a strong pull-up and 0.8/1.6 um rail devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -459,6 +467,166 @@ the cost of its heat slope), a follower whose threshold does not cancel the comm
 device's, and a ring need with a smaller ss to ff spread. The row stays in ``signoff/pending`` with
 these figures.
 
+Wake-up counted from the first sample
+-------------------------------------
+
+The sequencer first let the enable pass its two-flop synchroniser and then counted eight more clk
+edges, so ready rose about ten periods after the edge that first sampled en, and the wake-up at
+slow_cold read 1.479 us against the 1.5 us limit. It now counts the eight cycles from that edge,
+the synchroniser's two among them, and raises ready right after the eighth (LAST_COUNT is 5). run
+still rises with the first synchronised sample, at the third edge, and the stop still needs two
+successive low samples. The logic bench, the reset test and the cell-netlist smoke run pass, and the
+count-of-seven fault gives 2,158 failures in the logic bench. The flow gives 0.709 ns of setup and
+0.135 ns of hold slack with no violation.
+
+On the drawn core (``signoff sim signoff/clkgen.toml wake --corner slow_cold,slow_hot,typ``) the
+wake-up is 1.261 us at slow_cold, 1.212 us at slow_hot and 0.991 us at typ. The time that the period
+does not set is 1.261 - 8 x 0.1154 = 0.34 us at slow_cold, over the 0.2 us that the wake budget
+gives the bias start.
+
+Quarter-size bias_ok copy delayed the wake-up
+---------------------------------------------
+
+The bias_ok copy on vgp is a full copy of the sense PMOS (12.8/13.8 um, two fingers), so it doubles
+the monitor's gate on vgp. A copy of a quarter of its width with the 0.15/40 um sink stacked four
+times kept the trip within 11 mV (``make trip``: 0.674 V at typ, 0.939 V at slow_cold), but the
+wake-up at slow_cold rose to 1.456 us (``signoff sim signoff/clkgen.toml wake --corner slow_cold``).
+At slow_cold, 1.08 V the copy only just exceeds its sink, and the node it charges then moves on a
+quarter of the difference current, so bias_ok rose later than vgp settled sooner. The full copy is
+back. A start-up pull-down on vgp that bias_ok releases is the lever left for the bias start, and it
+was not tried.
+
+Budget at eighteen points
+-------------------------
+
+``make budget`` on the landed chain (bias NMOS 5.1/4.2 um with R_B, R_D and R_S of two materials,
+the tap in rppd), with the need of the drawn ring and the chain on the schematic, gives:
+
+=============  =====  ========  =========  =======  ===================  ========
+Point          vdd    Need uA   Given uA   Error    Least margin mV      Sigma f
+=============  =====  ========  =========  =======  ===================  ========
+typ            1.08   7.42      6.99       -4.6%    169 bias             3.1%
+typ            1.32   7.98      7.40       -5.6%    229 common source    3.2%
+slow_cold      1.08   8.13      6.95       -12.4%   121 bias             3.6%
+slow_cold      1.32   8.97      7.34       -14.9%   328 common source    3.7%
+slow_hot       1.08   8.17      6.43       -16.8%   107 bias             2.4%
+slow_hot       1.32   9.01      7.23       -15.2%   247 common source    2.4%
+fast_cold      1.08   6.66      7.99       +15.1%   215 bias             3.4%
+fast_cold      1.32   7.08      7.97       +9.4%    205 common source    3.7%
+fast_hot       1.08   6.68      8.00       +14.0%   136 sense NMOS       2.2%
+fast_hot       1.32   7.46      8.85       +12.9%   169 common source    2.2%
+ss, bcs, -40   1.08   8.13      9.07       +9.7%    79 bias              3.1%
+ss, bcs, -40   1.32   8.97      10.41      +12.7%   269 bias             3.0%
+ss, bcs, 125   1.08   8.17      8.20       +0.3%    61 bias              2.1%
+ss, bcs, 125   1.32   9.01      9.75       +6.1%    234 bias             2.1%
+ff, wcs, -40   1.08   6.66      5.55       -13.2%   217 common source    4.2%
+ff, wcs, -40   1.32   7.08      4.83       -25.3%   127 common source    4.9%
+ff, wcs, 125   1.08   6.68      5.92       -8.3%    134 sense NMOS       2.6%
+ff, wcs, 125   1.32   7.46      6.10       -13.3%   88 common source     2.7%
+=============  =====  ========  =========  =======  ===================  ========
+
+The need at a crossing equals that of the locked corner with the same transistors and heat to three
+or four digits, since nothing in the ring's path carries a passive corner. The predicted error runs
+from -16.8 to +15.1% at the ten locked points and from -25.3 to +15.1% over all eighteen, and the
+worst |error| + 3 sigma is 40% (ff with wcs, -40 C, 1.32 V). The common-source NMOS (2.4/0.51 um,
+3.5 mV of threshold sigma) carries 85 to 87% of the current variance at every point. The bias NMOS
+keeps only 61 and 79 mV of margin at ss with bcs, 1.08 V.
+
+Attempts 5 to 9, one material per ratio and no R_B
+--------------------------------------------------
+
+The chain was searched again with its ratios in one material each (R_O and R_D in rppd, R_L, R_S
+and the tap in rsil) and no resistor in the bias branch. A scratch model of the chain with every
+switch ran the eighteen operating points and the 1 mV threshold shifts in ngspice, and a damped
+Gauss-Newton search moved every size and resistor, weighing the locked points, the crossings, a
+100 mV margin at every point, the frequency sigma at typ and the chain current. The search model was
+checked against ``make chain`` on the netlist of attempt 9: the predicted errors agree within 0.7 points.
+Each line gives the predicted error with the drawn ring's need, the frequency sigma of the chain's
+offsets, the least margin over the eighteen points, the chain current at typ (1.08 / 1.32 V) and the
+rsil it holds. None of these chains was committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Locked points
+     - Crossings
+     - Sigma f, typ / locked worst
+     - Least margin
+     - Chain uA
+     - rsil
+   * - 5, the landed sizes in one material, bias NMOS 2/4.2 um
+     - -26.1 to +14.1%
+     - -33.1 to +20.4%
+     - 4.7 / 5.9%
+     - 108 mV
+     - 39 / 50
+     - 589 kOhm
+   * - 6, searched with the crossings weighted
+     - -20.3 to +11.4%
+     - -26.2 to +17.8%
+     - 5.1 / 6.6%
+     - 103 mV
+     - 40 / 51
+     - 455 kOhm
+   * - 7, searched with the locked points weighted
+     - -13.8 to +14.8%
+     - -37.3 to +23.0%
+     - 4.2 / 5.7%
+     - 74 mV
+     - 43 / 55
+     - 642 kOhm
+   * - 8, as 7 with the follower in a well of its own on vfol
+     - -13.6 to +13.4%
+     - -25.0 to +25.2%
+     - 5.3 / 7.4%
+     - 73 mV
+     - 35 / 46
+     - 488 kOhm
+   * - 9, as 8 with R_F in rppd and under 60 kOhm of rsil
+     - -14.9 to +17.4%
+     - -25.5 to +29.1%
+     - 4.8 / 6.6%
+     - 82 mV
+     - 61 / 79
+     - 55 kOhm
+
+Attempts 5 to 8 kept the follower's load in rsil, 0.4 to 0.6 MOhm of it (60,000 to 90,000 squares),
+which cannot be drawn. Attempt 9 is the drawable one: ``make chain`` on its netlist gave -15.3 to
++16.7% at the locked points, -25.9 to +28.2% at the crossings, 4.4 to 6.8% of frequency sigma at
+the locked points, and at ss with bcs, 125 C, 1.08 V a bias NMOS with 46 mV of margin, where a
+1 mV offset of the sense NMOS moved the current by tens of percent. It draws twice the landed
+chain's current, because an rsil tap of 29 kOhm is what keeps the rsil under 60 kOhm.
+
+What limits every one of them:
+
+- The conversion from vctrl to current is the bias NMOS alone. At a fixed vctrl it gives about
+  twice as much current at ff as at ss, and the ring needs 1.22 times more at ss, so vctrl must
+  rise 110 to 170 mV from ff to ss. Only the threshold difference of the common-source NMOS and the
+  follower PMOS, and the monitor's small vmon, carry a process signal into vctrl, so the gain R_L
+  over R_S runs at 4 to 5 and multiplies the common-source device's offset.
+- A short common-source device gives that signal through its threshold roll-off. A longer or
+  larger one, which would have a quarter of the offset, loses the signal, and every search that
+  bounded its length or its sigma ended at -16 to +20%.
+- The resistor corner moves the follower's and the common-source device's currents by 1.33 times
+  from bcs to wcs. Their gate-source voltages then move by about nVT ln 1.33 each, and the
+  difference, times the gain, is the 40 to 70 mV of vctrl that separates a crossing from its
+  locked corner. It cancels only where both devices sit at the same inversion level, which the
+  locked points do not allow.
+- The need at ss, 125 C is met only with the bias NMOS near the edge of saturation at 1.08 V, which
+  the crossing ss with bcs then takes below 100 mV.
+
+No chain with one material per ratio and no R_B met the locked points better than the landed chain
+(-16.8 to +15.1%), and each was worse at the crossings or in its offsets, or could not be drawn.
+The landed chain therefore stays, with R_B and its two-material R_D and R_S, and rows freq,
+freq_stretch and startup, and the items crossings and mismatch_extremes, stay in
+``signoff/pending`` with the figures of the sign-off run. The findings of the design review that
+ask for one material per ratio and no R_B (E1, F5) stay open. What would change the trade is a
+conversion whose own process spread is small, so that the chain's correction and its gain fall
+together (for example a bias device that a device of the scaler replicates in type, length and
+current density), or a ring whose need spreads less from ff to ss. Neither fits the five blocks as
+they are.
+
 Drawn core: wire load and dead time
 -----------------------------------
 
@@ -544,24 +712,32 @@ Drawn blocks
 ------------
 
 ``make layout`` draws both blocks with the kit's PCells, one at a time, and straight wires. The ring
-(64.2 by 12.7 um, 816 um2 of area in LVS) folds its seventeen identical stages into two rows, stage 1
-and the buffer at one end and the bias NMOS, R_B and the diode at the other. The non-overlap
-generator (41.1 by 5.0 um, 204 um2) has two mirror-image halves about the clk inverter, with the
-drivers at the outer ends beside the phase pins. Both are clean in the kit's DRC and match their
-schematics in LVS (``signoff run signoff/ring.toml`` and ``signoff/nonoverlap.toml``). The planted
-layout fault drops the via that joins the rail devices' gates to the vbp strap, and LVS of the ring
-fails with it.
+(62.6 by 12.7 um, 795 um2 of area in LVS) folds its seventeen identical stages into two rows, with
+stage 1 and the buffer at one end and the bias NMOS at the other, and R_B runs along the bottom
+edge. The non-overlap generator (41.1 by 5.0 um, 204 um2) has two mirror-image halves about the clk
+inverter, with the drivers at the outer ends beside the phase pins. Both are clean in the kit's DRC
+and match their schematics in LVS (``signoff run signoff/ring.toml`` and
+``signoff/nonoverlap.toml``). The planted layout fault drops the via that joins the rail devices'
+gates to the vbp strap, and LVS of the ring fails with it.
+
+The diode that mirrors the bias current onto vbp first sat at the far end of the rows, about 60 um
+from the middle stages and beside a well edge, so a gradient or the well edge's threshold shift
+between it and the rail devices would move every stage's current. It now has a column of the row
+pitch between stages 5 and 6 (row A) and 13 and 14 (row B), two fingers in each row, in the
+stages' own n-well, turned as the rail devices are and with its first finger where a stage's rail
+device sits. Its centre lies 2.5 um along the row from the centre of the eighteen rail devices. The
+column adds 4.45 um of Metal1 to n5 and n13, about 0.9 fF each in extraction, and moves no other
+stage node by more than 0.04 fF. The source switch is split in two halves beside the fingers.
 
 ``make rule-check`` measures the kit's two rules with the project's own script: the farthest part of
-an N+ area outside a well lies 7.13 um from a substrate tie in the ring and 4.20 um in the
+an N+ area outside a well lies 5.38 um from a substrate tie in the ring and 4.20 um in the
 non-overlap generator (LU.b allows 20 um), and the least margin beside a wide Metal1 line is
-0.105 um in the ring and 0.130 um in the generator. Neither block has a wide line on Metal2 or above
+0.050 um in the ring and 0.130 um in the generator. Neither block has a wide line on Metal2 or above
 with a neighbour within twice its rule.
 
-An early version of the stage drew the rail device at 0.8 um and then 3.2 um width while the
-compensation moved, so the layout scripts take every size that the budget may still move (rail
-device, diode, bias NMOS, R_B, node loads) from named constants, and the bias branch sits at the
-end of the ring where a change of its size moves nothing in the rows.
+The layout scripts take every size that the budget may still move (rail device, diode, bias NMOS
+and its fingers, R_B, node loads) from named constants, and the bias NMOS sits at the end of the
+ring where a change of its size moves nothing in the rows.
 
 Crossings of the passive corners
 --------------------------------
