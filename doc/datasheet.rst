@@ -48,8 +48,9 @@ Operation
 
 When en rises, the power-down block releases sleep and the bias chain starts. bias_ok rises once a
 copy of the monitor current exceeds a sink, which releases the sequencer's reset and the ring's first
-stage. The sequencer synchronises en in two flops and counts eight clock edges, then raises ready,
-and the phases start at the next clock edge. phi1 is high while the clock is low and phi2 while it
+stage. The sequencer counts eight clock edges from the first one that samples en high, the two
+edges of its synchroniser among them, then raises ready, and the phases start at the next clock
+edge. phi1 is high while the clock is low and phi2 while it
 is high, and each phase rises a dead time after the other has fallen.
 
 When en falls, the sequencer waits for two successive low samples, so a low pulse of en shorter
@@ -209,6 +210,39 @@ of the sequencer are in the same run:
    * - Sequencer routing violations
      - routed once
      - 0
+
+Where the corrections come from
+-------------------------------
+
+The bias chain corrects three drifts, and the monitor carries most of each. The spans below are
+ratios of the clock frequency, from ``make monitor-share`` on the drawn core (commit 3d80502), with
+vctrl held at its typical value, with vmon held at its typical value, and with the chain tuning:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Span of the clock frequency
+     - vctrl held
+     - vmon held
+     - Tuned
+   * - Process, ff over ss, 1.08 V, -40 C
+     - 1.76
+     - 1.73
+     - 1.32
+   * - Heat, 125 over -40 C, ss, 1.08 V
+     - 1.15
+     - 1.16
+     - 0.95
+   * - Supply, 1.32 over 1.08 V, typ
+     - 0.97
+     - 1.30
+     - 0.99
+
+The monitor's sum of thresholds gives the process and heat corrections (the follower and the
+common-source device of the scaler take little off either), and its supply signal cancels the one
+that the scaler's tap adds. The residual process ratio of 1.3 is what leaves the frequency rows
+open.
 
 Curves
 ------

@@ -484,6 +484,16 @@ wake-up is 1.261 us at slow_cold, 1.212 us at slow_hot and 0.991 us at typ. The 
 does not set is 1.261 - 8 x 0.1154 = 0.34 us at slow_cold, over the 0.2 us that the wake budget
 gives the bias start.
 
+On the 20 us supply ramp with en tied to vdd, ready now rises two periods sooner, at 0.741 V at typ
+(``.ci/run`` of commit 3d80502), where the ring and the delay cells still run slow, so the first
+periods after ready carry 6.18 ns of dead time from phi1 to phi2 and 6.35 ns from phi2 to phi1.
+Row ramp_dead12, met at 5.94 ns with the longer count, now misses with ramp_dead21. Both follow
+from the trip that lets ready rise below 1.0 V (section "Brown-out trip"), and both are listed in
+``signoff/pending`` until the brown-out detector is keyed to what makes the phases invalid.
+
+``make wake-seeds`` (20 mismatch samples at slow_cold, commit 3d80502) gives
+1.197 to 1.325 us, every sample within 1.35 us, with the samples' clock at 8.11 to 9.24 MHz.
+
 Quarter-size bias_ok copy delayed the wake-up
 ---------------------------------------------
 
@@ -495,6 +505,49 @@ At slow_cold, 1.08 V the copy only just exceeds its sink, and the node it charge
 quarter of the difference current, so bias_ok rose later than vgp settled sooner. The full copy is
 back. A start-up pull-down on vgp that bias_ok releases is the lever left for the bias start, and it
 was not tried.
+
+The monitor's share of the correction
+------------------------------------
+
+``make monitor-share`` (commit 3d80502, drawn core) runs the clock three ways at the ten points:
+tuned, with vctrl held at its typical value (0.504 V), and with vmon held at its typical value
+(69.7 mV, from the chain bench at typ, 1.2 V), so that the scaler still tracks process, heat and
+supply with its own devices and the tap but the monitor no longer does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Span
+     - vctrl held
+     - vmon held
+     - Tuned
+   * - Process, ff over ss, 1.08 V, -40 / 125 C
+     - 1.76 / 1.54
+     - 1.73 / 1.53
+     - 1.32 / 1.36
+   * - Process, ff over ss, 1.32 V, -40 / 125 C
+     - 1.78 / 1.52
+     - 1.63 / 1.47
+     - 1.29 / 1.33
+   * - Heat, 125 over -40 C, 1.08 V, ss / ff
+     - 1.15 / 1.01
+     - 1.16 / 1.03
+     - 0.95 / 0.98
+   * - Supply, 1.32 over 1.08 V, typ
+     - 0.97
+     - 1.30
+     - 0.99
+   * - All ten points (MHz)
+     - 6.71 to 12.38
+     - 6.26 to 14.29
+     - 8.22 to 11.41
+
+The monitor carries most of each correction. The scaler's follower and common-source device take
+only 0.03 to 0.15 off the process ratio, and nothing off the heat, while the monitor takes the
+process ratio from about 1.7 to 1.3 and turns the 15% by which the ss ring slows when hot into a 5%
+rise. The tap puts the supply into vctrl (the clock with vmon held moves 30% from 1.08 to 1.32 V),
+and the monitor's own supply signal cancels it to within 1%. vmon is only 30 to 110 mV, but the
+scaler's gain of about 4.5 carries it to vctrl.
 
 Budget at eighteen points
 -------------------------
@@ -627,6 +680,42 @@ together (for example a bias device that a device of the scaler replicates in ty
 current density), or a ring whose need spreads less from ff to ss. Neither fits the five blocks as
 they are.
 
+The ring's pull-down as a lever
+------------------------------
+
+The ring's need was measured with other pull-downs in its sixteen plain stages (``signoff sim
+characterisation/budget.toml ring_need --schematic`` on scratch copies of the ring, at 1.08 V; none
+was committed or drawn):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-down
+     - Need at ss, -40 C (uA)
+     - ss over ff, -40 C
+     - ss, 125 over -40 C
+   * - 0.15/0.6 um (drawn)
+     - 7.57
+     - 1.21
+     - 1.00
+   * - 0.3/0.6 um
+     - 7.33
+     - 1.21
+     - 0.96
+   * - 0.15/0.3 um
+     - 7.15
+     - 1.25
+     - 0.93
+   * - 0.15/1.2 um
+     - 8.73
+     - 1.12
+     - 1.10
+
+A longer pull-down cuts the ring's process spread, because its trip point moves further above the
+threshold, but the need then rises when hot by as much. With the landed chain's delivery the
+ratio of the fastest to the slowest point stays at 1.52 in current for both 0.6 and 1.2 um, so the
+lever helps only together with a chain whose current rises with heat at ss, and was not taken.
+
 Drawn core: wire load and dead time
 -----------------------------------
 
@@ -742,9 +831,10 @@ ring where a change of its size moves nothing in the rows.
 Crossings of the passive corners
 --------------------------------
 
-``make crossings`` runs the chain (on the schematic ring, whose device names it probes) and the
-clock (on the drawn core) with the transistor corners against the opposite resistor and capacitor
-corners, at both supply ends:
+``make crossings`` runs the clock on the drawn core with the transistor corners against the
+opposite resistor and capacitor corners, at both supply ends, and ``make budget`` gives the chain's
+current and least margin at the same points. After the ring was redrawn with its diode among the
+stages (``make crossings`` on commit 3d80502):
 
 .. list-table::
    :header-rows: 1
@@ -754,41 +844,43 @@ corners, at both supply ends:
      - Bias current at 1.08 / 1.32 V (uA)
      - Least margin at 1.08 / 1.32 V (mV)
    * - ss, bcs, -40 C
-     - 10.98 / 11.29
+     - 10.85 / 11.17
      - 9.07 / 10.41
      - 79 / 269
    * - ss, bcs, 125 C
-     - 10.03 / 10.61
+     - 9.93 / 10.51
      - 8.20 / 9.75
      - 61 / 234
    * - ff, wcs, -40 C
-     - 8.69 / 7.40
+     - 8.61 / 7.34
      - 5.55 / 4.83
      - 217 / 127
    * - ff, wcs, 125 C
-     - 9.08 / 8.58
+     - 9.00 / 8.50
      - 5.92 / 6.10
-     - 138 / 88
+     - 134 / 88
 
 The locked corners pair wcs with ss, and the chain leans on that pairing: the bias current follows
 1/R_B and the tap's rppd part, so at ff with wcs the current falls to 4.8 uA and the clock to
-7.40 MHz (-26%) at -40 C, 1.32 V, and at ss with bcs the bias NMOS keeps only 61 mV of margin at
-125 C, 1.08 V. Both cases are listed in ``signoff/pending`` (item crossings). A chain whose bias
-current does not follow one resistor's corner is the mend, and it belongs to the same open route
-as the frequency row.
+7.34 MHz (-27%) at -40 C, 1.32 V, and at ss with bcs the bias NMOS keeps only 61 mV of margin at
+125 C, 1.08 V. Both cases are listed in ``signoff/pending`` (item crossings). The chains without
+R_B and with one material per ratio that were searched (section "Attempts 5 to 9, one material per
+ratio and no R_B") moved the same crossing by as much, through the currents of the follower and
+the common-source device.
 
 Mismatch at the extreme corners
 -------------------------------
 
 ``make crossing-seeds`` runs the clock on the drawn core with 20 mismatch samples at slow_cold and at
-fast_hot (fixed seeds). The frequency spreads 8.16 to 9.27 MHz at slow_cold (3.0% sigma about
-8.73 MHz) and 10.76 to 11.65 MHz at fast_hot (1.9% sigma), so 5 of the 40 samples leave 8.5 to
-11.5 MHz. The dead time stays within 3.17 to 5.18 ns. At typ the 20 samples of row freq_mismatch
-span 9.07 to 9.95 MHz. The architecture (section Budgets) gives the shared chain 0.7% sigma; the searched chain runs its
-common-source NMOS at 2.4/0.51 um and its sensing NMOS at 0.4/1.6 um, whose offsets reach the
-current through the chain's gain of about 4.5. Larger devices at the same current density are the
-mend, and they move the budget, so they wait for the next pass of the compensation. The case is
-listed in ``signoff/pending`` (item mismatch_extremes).
+fast_hot (fixed seeds). On commit 3d80502 the frequency spreads 8.11 to 9.24 MHz at slow_cold (3.1%
+sigma about 8.63 MHz) and 10.73 to 11.58 MHz at fast_hot (1.9% sigma), so 7 of the 40 samples leave
+8.5 to 11.5 MHz (5 of 40 before the ring was redrawn, when slow_cold ran 1% faster). The dead time
+stays within 3.19 to 5.15 ns. The budget's mismatch term gives 3.6% at slow_cold and 2.2% at
+fast_hot, against the 3.1% and 1.9% measured, and puts 85% of the variance on the common-source
+NMOS (2.4/0.51 um, 3.5 mV of threshold sigma), whose offset reaches the current through the
+chain's gain of about 4.5. Larger devices at the same current density are the mend, and they lose
+the short device's process signal (section "Attempts 5 to 9, one material per ratio and no R_B").
+The case is listed in ``signoff/pending`` (item mismatch_extremes).
 
 Slow supply ramp at typ and at the extreme corners
 --------------------------------------------------

@@ -72,12 +72,19 @@ is missed is listed, with its reason, in `signoff/pending`, and none is signed o
 The drawn blocks have their own configurations. `signoff run signoff/nonoverlap.toml` ends in SIGNOFF
 PASS (dead time 3.28 to 5.15 ns over the ten points, zero DRC errors, LVS match), and
 `signoff run signoff/ring.toml` is clean in DRC and LVS and catches the dropped vbp via, while its
-frequency row misses as row freq does (8.29 MHz at slow_hot, 1.08 V).
+frequency row misses as row freq does (8.21 MHz at slow_hot, 1.08 V). Its diode sits among the
+stages, in their well beside their rail devices.
 
-The bias tuning narrows the corner spread of the clock from 6.77 to 12.50 MHz with vctrl held at its
-typical value to 8.31 to 11.53 MHz (`make fixed-compare`, on the drawn core at the five corners and
-both supply ends). That is still 1.39 from the slowest to the fastest point, where ±15% allows
-1.35, so row freq stays open; the design notes give the budget, four attempts and the analysis.
+The bias tuning narrows the corner spread of the clock from 6.71 to 12.38 MHz with vctrl held at its
+typical value to 8.22 to 11.41 MHz (`make monitor-share` on commit 3d80502, on the drawn core at the
+five corners and both supply ends). The monitor carries most of the process and heat corrections
+and cancels the supply signal of the scaler's tap: with vmon held at its typical value the clock
+spans 6.26 to 14.29 MHz. The tuned clock still spans 1.39 from its slowest to its fastest point,
+where ±15% allows 1.35, so row freq stays open. The design notes give the budget at the ten locked
+points and the eight crossings of the passive corners, nine recorded attempts and the analysis. At
+the crossings the clock runs at 7.34 to 11.17 MHz (`make crossings`), and 7 of 40 mismatch samples
+at slow_cold and fast_hot leave 8.5 to 11.5 MHz (`make crossing-seeds`). Twenty mismatch samples of
+the wake-up at slow_cold lie within 1.20 to 1.33 us (`make wake-seeds`).
 
 bias_ok, the sequencer's reset, rises only when a copy of the monitor current exceeds a sink, so it
 acts as a brown-out trip that follows the thresholds rather than a fixed voltage. On a 20 us ramp
@@ -126,6 +133,7 @@ The characterisation targets below run outside CI, and their results are recorde
 | `make monitor-share` | the clock with the bias tuning, with vctrl held and with vmon held at their typical values, at the ten points, into `build/budget/monitor_share.log` |
 | `make crossings` | the clock on the drawn core at the crossings of the passive and transistor corners |
 | `make crossing-seeds` | the clock with 20 mismatch samples at slow_cold and fast_hot |
+| `make wake-seeds` | the wake-up with 20 mismatch samples at slow_cold, the corner with the longest wake-up |
 | `make ring-sweep`, `make startup-check` | the ring alone against vctrl, supply and heat, and the start-up with en tied to vdd |
 | `make temp-sweep` | the clock with the bias tuning and with vctrl held, at tt, ss and ff over five temperatures |
 | `make datasheet-plots` | the datasheet's curves in `doc/`, from the sign-off run, the temperature sweep and the wake record (needs matplotlib, from `requirements.txt`) |
