@@ -71,7 +71,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from the sign-off run ``signoff run signoff/clkgen.toml`` that ``.ci/run``
-made on a clean clone of commit 80641cf (2026-12-25, SIGNOFF OPEN). The ring and the non-overlap generator are
+made on a clean clone of commit 5d0bd9a (2026-12-26, SIGNOFF OPEN). The ring and the non-overlap generator are
 simulated from their extracted layouts and the monitor, scaler and power-down block from their
 schematics. The corners are typ (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss with wcs passives,
 -40 and 125 C) and fast_cold and fast_hot (ff with bcs passives, -40 and 125 C). The frequency and
@@ -92,85 +92,85 @@ at 1.2 V.
      - Limit
    * - Frequency of phi1
      - every corner, 1.08 and 1.32 V
-     - 8.31
-     - 9.61
-     - 11.52
+     - 8.22
+     - 9.51
+     - 11.41
      - MHz
      - 8.5 to 11.5 (missed)
    * - Frequency, mismatch
      - typ, 20 samples
-     - 9.03
+     - 9.00
      -
-     - 10.07
+     - 10.05
      - MHz
      - 8.5 to 11.5
    * - Dead time, phi1 falling to phi2 rising
      - every corner, 1.08 and 1.32 V
-     - 3.28
-     - 3.97
-     - 4.90
+     - 3.29
+     - 3.98
+     - 4.91
      - ns
      - 2.5 to 6
    * - Dead time, phi2 falling to phi1 rising
      - every corner, 1.08 and 1.32 V
      - 3.39
-     - 4.20
-     - 5.14
+     - 4.21
+     - 5.15
      - ns
      - 2.5 to 6
    * - Dead times, mismatch
      - typ, 20 samples
-     - 3.80
+     - 3.81
      -
-     - 4.51
+     - 4.49
      - ns
      - 2.5 to 6
    * - Wake-up, en to ready with settled frequency
      - from a settled sleep, every corner
-     - 0.97
-     - 1.19
-     - 1.48
+     - 0.80
+     - 0.99
+     - 1.26
      - us
      - 1.5
    * - Wake-up after a 10 or 20 ns dip of en late in the count
      - typ, slow_cold, fast_hot
-     - 0.10
+     - 0.12
      -
-     - 0.62
+     - 0.80
      - us
      - 1.5
    * - Wake-up when en rises again just after a stop
      - typ, slow_cold, fast_hot
-     - 0.97
-     - 1.19
-     - 1.48
+     - 0.80
+     - 0.99
+     - 1.26
      - us
      - 1.5
    * - Periods from en falling to ready falling
      - typ, four offsets of en within a period
-     - 3.18
+     - 3.11
      -
-     - 3.94
+     - 3.82
      -
      - 4
    * - Frequency after a supply ramp, en tied to vdd
      - every corner
-     - 8.31
-     - 9.61
-     - 11.35
+     - 8.23
+     - 9.52
+     - 11.29
      - MHz
      - 8.5 to 11.5 (missed)
    * - Supply when ready rises, 20 us ramp, en tied to vdd
      - typ
      -
-     - 0.756
+     - 0.741
      -
      - V
      - 1.0 or more (missed)
    * - Active supply current, 200 fF on each phase
      - typ
      -
-     - 55.1
+     - 55.0
      -
      - uA
      - 120
@@ -194,10 +194,10 @@ of the sequencer are in the same run:
      - Value
    * - Model frequency against the transistors
      - every corner
-     - 0.08 to 0.14% (limit 2%)
+     - 0.05 to 0.15% (limit 2%)
    * - Model frequency
      - typ
-     - 9.597 MHz
+     - 9.505 MHz
    * - Model sleep and wake cycles with a fault
      - typ, 1,000 cycles
      - 0
@@ -206,7 +206,7 @@ of the sequencer are in the same run:
      - 0 and 0
    * - Sequencer setup and hold slack, 5% derate
      - slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-     - 0.696 ns and 0.096 ns
+     - 0.709 ns and 0.135 ns
    * - Sequencer routing violations
      - routed once
      - 0
@@ -254,11 +254,13 @@ to 8.31 to 11.26 MHz.
 
 .. image:: datasheet_frequency.png
 
-Both dead times at each corner and supply of the sign-off run:
+Both dead times at each corner and supply, from the sign-off run of commit 80641cf (before the ring
+was redrawn, whose extremes lie within 0.02 ns of the present ones):
 
 .. image:: datasheet_dead_time.png
 
-A wake-up at typ, from the sign-off run's wake record (en rises at 400 ns from a settled sleep):
+A wake-up at typ, from the wake record of the sign-off run of commit 80641cf, whose sequencer counted
+ten periods (en rises at 400 ns from a settled sleep; ready now rises two periods sooner):
 
 .. image:: datasheet_wake.png
 
@@ -287,9 +289,7 @@ you want:
 
 The model bench (``scripts/model_bench.py``, bench ``model`` of ``signoff/clkgen.toml``) writes the
 parameters of each corner to ``build/signoff/clkgen/spec/model/CORNER/model/parameters.txt``, from
-block runs of the circuits. The values below are those of the sign-off run of commit 80641cf. The
-loads of the block benches were corrected after it (design notes, "Loads of the model's block
-benches"), which moves the model's frequency by less than 0.01%.
+block runs of the circuits. The values below are those of the sign-off run of commit 5d0bd9a.
 
 Parameters of the sign-off run:
 
@@ -303,53 +303,53 @@ Parameters of the sign-off run:
      - fast_cold
      - fast_hot
    * - PERIOD_NS
-     - 104.21
-     - 114.06
-     - 120.53
-     - 91.19
-     - 88.90
+     - 105.20
+     - 115.31
+     - 121.73
+     - 92.05
+     - 89.72
    * - DUTY
-     - 0.491
-     - 0.488
-     - 0.490
-     - 0.495
-     - 0.500
+     - 0.489
+     - 0.485
+     - 0.487
+     - 0.493
+     - 0.498
    * - RING_START_NS
-     - 52.2
-     - 56.6
-     - 60.0
-     - 45.7
-     - 44.2
+     - 52.4
+     - 56.8
+     - 60.1
+     - 45.8
+     - 44.4
    * - PHASE1_EDGE_NS
-     - 0.417
-     - 0.653
-     - 0.681
-     - 0.274
-     - 0.306
+     - 0.396
+     - 0.599
+     - 0.640
+     - 0.261
+     - 0.292
    * - PHASE2_EDGE_NS
-     - 0.478
-     - 0.794
-     - 0.769
-     - 0.305
-     - 0.318
+     - 0.457
+     - 0.752
+     - 0.735
+     - 0.293
+     - 0.309
    * - DEAD12_NS
-     - 3.960
-     - 4.633
-     - 4.889
-     - 3.323
-     - 3.284
+     - 3.976
+     - 4.636
+     - 4.900
+     - 3.338
+     - 3.292
    * - DEAD21_NS
-     - 4.190
-     - 4.783
-     - 5.119
-     - 3.468
-     - 3.395
+     - 4.208
+     - 4.813
+     - 5.145
+     - 3.477
+     - 3.399
    * - BIAS_NS
-     - 198.1
-     - 354.9
-     - 271.1
-     - 139.3
-     - 147.4
+     - 197.7
+     - 354.1
+     - 270.5
+     - 139.1
+     - 147.2
    * - SLEEP_NS
      - 1.36
      - 2.18
@@ -357,11 +357,11 @@ Parameters of the sign-off run:
      - 0.91
      - 0.99
    * - CLEAR_NS
-     - 1.69
-     - 1.99
-     - 2.84
-     - 1.17
-     - 1.67
+     - 1.58
+     - 1.82
+     - 2.66
+     - 1.10
+     - 1.59
 
 CLK_IDLE is 1 at every corner, because the ring's clock idles high.
 
@@ -375,11 +375,12 @@ What is not met yet
 Every row that the present design misses is listed, with its best figure and reason, in
 ``signoff/pending``:
 
-- Frequency (rows freq, startup and the ring's own row): 8.31 MHz at slow_hot, 1.08 V and 11.52 MHz
+- Frequency (rows freq, startup and the ring's own row): 8.22 MHz at slow_hot, 1.08 V and 11.41 MHz
   at fast_cold, 1.08 V. The tuned ring spans 1.39 times from its slowest to its fastest point, where
-  ±15% allows 1.35. Four attempts at the compensation are recorded in the design notes.
-- Brown-out trip (rows ramp_ready_supply and ramp_dead21): on a 20 us supply ramp with en tied to vdd,
-  ready rises at 0.756 V at typ, and the first periods carry 6.11 ns of dead time. The trip follows the
-  thresholds, so it cannot be set above 0.93 V at typ and still under 1.0 V at slow_cold.
-- Outside the sign-off corners: ff with wcs passives at -40 C, 1.32 V runs at 7.40 MHz, and 5 of 40
+  ±15% allows 1.35. Nine attempts at the compensation are recorded in the design notes.
+- Brown-out trip (rows ramp_ready_supply, ramp_dead12 and ramp_dead21): on a 20 us supply ramp with
+  en tied to vdd, ready rises at 0.741 V at typ, and the first periods carry 6.18 and 6.35 ns of dead
+  time. The trip follows the thresholds, so it cannot be set above 0.93 V at typ and still under
+  1.0 V at slow_cold.
+- Outside the sign-off corners: ff with wcs passives at -40 C, 1.32 V runs at 7.34 MHz, and 7 of 40
   mismatch samples at slow_cold and fast_hot leave 8.5 to 11.5 MHz.

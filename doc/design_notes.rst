@@ -1029,6 +1029,22 @@ clock run), the flow of the sequencer about 2 minutes, and the three planted fau
 99 s together. The same clone of commit 32d648c took 71 minutes and failed only on the active
 bench's solver stall (section "Solver stall in the active bench with the placed sequencer").
 
+Run time with the eighteen-point budget
+---------------------------------------
+
+This work adds no simulation to CI (the budget's tests read typed logs), shortens the clock record
+from 2.8 to 2.6 us, which the earlier ready allows (ten settled periods at the slowest corner
+still fit), and moves every new run to make targets outside CI. ``.ci/run`` on a clean clone of
+commit 3d80502 with an empty HOME, held to cores 0 and 1, took 69.6 minutes (4,176 s, 129
+CPU-minutes). The other six cores ran ``make monitor-share``, ``make crossings``, ``make
+wake-seeds`` and ``make crossing-seeds`` for its first 26 minutes, twelve ring-need runs in minutes
+35 to 42, and the next clone's ``.ci/run`` for its last 8. The spec rows of clkgen took 3,330 s.
+That run failed on row ramp_dead12 alone (section "Wake-up counted from the first sample"). The
+clean clone of commit 5d0bd9a, held to cores 2 and 3 while the first clone ran on cores 0 and 1
+for its first 8 minutes and the rest of the machine was then idle, took 69.9 minutes (4,195 s, 130
+CPU-minutes, the spec rows of clkgen 3,386 s) and exited 0 with SIGNOFF OPEN on clkgen and ring
+and SIGNOFF PASS on nonoverlap.
+
 Loads of the model's block benches
 ----------------------------------
 

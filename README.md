@@ -28,7 +28,7 @@ The macro wakes from power-down to valid phases within 1.5 us.
 ## Results
 
 The table is spec/table.md of the sign-off run `signoff run signoff/clkgen.toml` that `.ci/run` made
-on a clean clone of commit 80641cf, 2026-12-25, which ended in SIGNOFF OPEN. The ring and the
+on a clean clone of commit 5d0bd9a, 2026-12-26, which ended in SIGNOFF OPEN. The ring and the
 non-overlap generator are simulated from their extracted layouts with the schematic monitor, scaler
 and power-down block (the run notes the schematic blocks); signoff's status column calls such a
 mixed netlist "schematic", and the rows of the logic and flow benches "configured". Every row that
@@ -36,38 +36,38 @@ is missed is listed, with its reason, in `signoff/pending`, and none is signed o
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency, typical corner | at least 8.5, at most 11.5 | 9.6062 | MHz | typ | 9.6062 | 9.6062 | met on the schematic |
-| Frequency, every corner at 1.08 and 1.32 V | at least 8.5, at most 11.5 | 8.3053 | MHz | slow_hot vdd=1.08 | 8.3053 | 11.524 | missed on the schematic |
-| Frequency within 10%, every corner at 1.08 and 1.32 V | at least 9, at most 11 | 8.3053 | MHz | slow_hot vdd=1.08 | 8.3053 | 11.524 | missed on the schematic (stretch) |
-| Frequency, mismatch at the typical corner | at least 8.5, at most 11.5 | 9.0311 | MHz | typ sample 8 | 9.0311 | 10.069 | met on the schematic |
-| Dead time, phi1 falling to phi2 rising | at least 2.5, at most 6 | 3.2826 | ns | fast_hot vdd=1.32 | 3.2826 | 4.8955 | met on the schematic |
-| Dead time, phi2 falling to phi1 rising | at least 2.5, at most 6 | 5.1356 | ns | slow_hot vdd=1.08 | 3.39 | 5.1356 | met on the schematic |
-| Dead time phi1 to phi2, mismatch at the typical corner | at least 2.5, at most 6 | 3.7957 | ns | typ sample 3 | 3.7957 | 4.1718 | met on the schematic |
-| Dead time phi2 to phi1, mismatch at the typical corner | at least 2.5, at most 6 | 3.9833 | ns | typ sample 7 | 3.9833 | 4.5061 | met on the schematic |
-| Wake-up, enable to ready with settled frequency | at most 1.5 | 1.4792 | us | slow_cold | 0.97467 | 1.4792 | met on the schematic |
-| Frequency after a supply ramp with enable high | at least 8.5, at most 11.5 | 8.3067 | MHz | slow_hot | 8.3067 | 11.347 | missed on the schematic |
-| Power-down supply current, 125 C fast corner | at most 1000 | 851.37 | nA | fast_hot | 851.37 | 851.37 | met on the schematic |
-| Power-down supply current within 100 nA, 125 C fast corner | at most 100 | 851.37 | nA | fast_hot | 851.37 | 851.37 | missed on the schematic (stretch) |
-| Active supply current, 1.2 V and 27 C, 200 fF on each phase | at most 120 | 55.129 | uA | typ | 55.129 | 55.129 | met on the schematic |
-| Model frequency against transistors | at most 2 | 0.1436 | % | fast_cold | 0.083 | 0.1436 | met on the schematic |
+| Frequency, typical corner | at least 8.5, at most 11.5 | 9.5146 | MHz | typ | 9.5146 | 9.5146 | met on the schematic |
+| Frequency, every corner at 1.08 and 1.32 V | at least 8.5, at most 11.5 | 8.2247 | MHz | slow_hot vdd=1.08 | 8.2247 | 11.411 | missed on the schematic |
+| Frequency within 10%, every corner at 1.08 and 1.32 V | at least 9, at most 11 | 8.2247 | MHz | slow_hot vdd=1.08 | 8.2247 | 11.411 | missed on the schematic (stretch) |
+| Frequency, mismatch at the typical corner | at least 8.5, at most 11.5 | 9.004 | MHz | typ sample 1 | 9.004 | 10.045 | met on the schematic |
+| Dead time, phi1 falling to phi2 rising | at least 2.5, at most 6 | 3.287 | ns | fast_hot vdd=1.32 | 3.287 | 4.9102 | met on the schematic |
+| Dead time, phi2 falling to phi1 rising | at least 2.5, at most 6 | 5.1505 | ns | slow_hot vdd=1.08 | 3.3916 | 5.1505 | met on the schematic |
+| Dead time phi1 to phi2, mismatch at the typical corner | at least 2.5, at most 6 | 3.8089 | ns | typ sample 16 | 3.8089 | 4.2247 | met on the schematic |
+| Dead time phi2 to phi1, mismatch at the typical corner | at least 2.5, at most 6 | 4.4906 | ns | typ sample 1 | 4.0531 | 4.4906 | met on the schematic |
+| Wake-up, enable to ready with settled frequency | at most 1.5 | 1.2611 | us | slow_cold | 0.8018 | 1.2611 | met on the schematic |
+| Frequency after a supply ramp with enable high | at least 8.5, at most 11.5 | 8.2278 | MHz | slow_hot | 8.2278 | 11.292 | missed on the schematic |
+| Power-down supply current, 125 C fast corner | at most 1000 | 851.85 | nA | fast_hot | 851.85 | 851.85 | met on the schematic |
+| Power-down supply current within 100 nA, 125 C fast corner | at most 100 | 851.85 | nA | fast_hot | 851.85 | 851.85 | missed on the schematic (stretch) |
+| Active supply current, 1.2 V and 27 C, 200 fF on each phase | at most 120 | 55.026 | uA | typ | 55.026 | 55.026 | met on the schematic |
+| Model frequency against transistors | at most 2 | 0.1498 | % | fast_cold | 0.0532 | 0.1498 | met on the schematic |
 | Sequencer bench failures | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Sequencer setup slack, slow and fast corners, 5% derate | at least 0 | 0.6958 | ns | typ | 0.6958 | 0.6958 | met |
-| Sequencer hold slack, slow and fast corners, 5% derate | at least 0 | 0.0963 | ns | typ | 0.0963 | 0.0963 | met |
+| Sequencer setup slack, slow and fast corners, 5% derate | at least 0 | 0.7085 | ns | typ | 0.7085 | 0.7085 | met |
+| Sequencer hold slack, slow and fast corners, 5% derate | at least 0 | 0.1349 | ns | typ | 0.1349 | 0.1349 | met |
 | Sequencer routing violations | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Wake-up after a 10 or 20 ns dip of en late in the count, valid phases only | at most 1.5 | 0.61899 | us | slow_cold dip_width=10n | 0.10456 | 0.61899 | met on the schematic |
-| Wake-up when en rises again just after the stop, valid phases only | at most 1.5 | 1.4782 | us | slow_cold | 0.97421 | 1.4782 | met on the schematic |
-| Narrowest phase pulse through a stop, against the median pulse | at least 90 | 99.971 | % | typ stop_at=1.975u | 99.971 | 99.972 | met on the schematic |
-| Periods from en falling to ready falling | at most 4 | 3.9388 |  | typ stop_at=1.975u | 3.1789 | 3.9388 | met on the schematic |
+| Wake-up after a 10 or 20 ns dip of en late in the count, valid phases only | at most 1.5 | 0.80422 | us | fast_hot dip_width=10n | 0.12033 | 0.80422 | met on the schematic |
+| Wake-up when en rises again just after the stop, valid phases only | at most 1.5 | 1.26 | us | slow_cold | 0.80384 | 1.26 | met on the schematic |
+| Narrowest phase pulse through a stop, against the median pulse | at least 90 | 99.904 | % | typ stop_at=1.925u | 99.904 | 99.904 | met on the schematic |
+| Periods from en falling to ready falling | at most 4 | 3.8199 |  | typ stop_at=1.9u | 3.1061 | 3.8199 | met on the schematic |
 | Falls of ready after a 5 ns low pulse of en across a clk edge | at most 0 | 0 |  | typ glitch_lead=2.5n | 0 | 0 | met on the schematic |
-| Narrowest phase pulse through a 5 ns low pulse of en, against the median pulse | at least 90 | 99.975 | % | typ glitch_lead=2.5n | 99.975 | 99.975 | met on the schematic |
-| Model frequency, typical corner | at least 8.5, at most 11.5 | 9.5965 | MHz | typ | 9.5965 | 9.5965 | met on the schematic |
+| Narrowest phase pulse through a 5 ns low pulse of en, against the median pulse | at least 90 | 99.902 | % | typ glitch_lead=2.5n | 99.902 | 99.902 | met on the schematic |
+| Model frequency, typical corner | at least 8.5, at most 11.5 | 9.5053 | MHz | typ | 9.5053 | 9.5053 | met on the schematic |
 | Model sleep and wake cycles with an overlap, a runt phase, a dead time outside 2.5 to 6 ns or a wake-up over 1.5 us | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Rises of ready on a 20 us supply ramp with en tied to vdd | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Supply when ready rises on a 20 us supply ramp with en tied to vdd | at least 1 | 0.75555 | V | typ | 0.75555 | 0.75555 | missed on the schematic |
-| Dead time, phi1 falling to phi2 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 5.9422 | ns | typ | 3.9357 | 5.9422 | met on the schematic |
-| Dead time, phi2 falling to phi1 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 6.1072 | ns | typ | 4.1673 | 6.1072 | missed on the schematic |
-| Dead time, phi1 falling to phi2 rising, typical corner | at least 2.5, at most 6 | 3.9694 | ns | typ | 3.9694 | 3.9706 | met on the schematic |
+| Supply when ready rises on a 20 us supply ramp with en tied to vdd | at least 1 | 0.74145 | V | typ | 0.74145 | 0.74145 | missed on the schematic |
+| Dead time, phi1 falling to phi2 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 6.183 | ns | typ | 3.9489 | 6.183 | missed on the schematic |
+| Dead time, phi2 falling to phi1 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 6.3533 | ns | typ | 4.1801 | 6.3533 | missed on the schematic |
+| Dead time, phi1 falling to phi2 rising, typical corner | at least 2.5, at most 6 | 3.9794 | ns | typ | 3.9794 | 3.9833 | met on the schematic |
 
 The drawn blocks have their own configurations. `signoff run signoff/nonoverlap.toml` ends in SIGNOFF
 PASS (dead time 3.28 to 5.15 ns over the ten points, zero DRC errors, LVS match), and
@@ -94,7 +94,7 @@ trip that follows the thresholds cannot give (design notes, "Brown-out trip").
 
 The real-number model (`model/clkgen_model.sv`) takes its parameters from block runs at each corner
 and is compared with a transistor clock run of the whole macro at the same corner (bench `model`).
-It agrees with the transistors within 0.08 to 0.14% over the five corners (row
+It agrees with the transistors within 0.05 to 0.15% over the five corners (row
 model_agreement, limit 2%), and its thousand sleep and wake cycles at typ have no fault. The sequencer's self-checking testbench and its reset test in Icarus (bench `logic`) and the
 stock OpenROAD flow of the sequencer (bench `flow`, `flow/`) run in the same sign-off run, and the
 sleep and active benches simulate the flow's routed netlist. The datasheet, `doc/datasheet.rst`, is

@@ -82,5 +82,5 @@ A ramp record adds the supply column `v(vdd)`, which rises linearly from 0 to 1.
 
 ## Budget logs
 
-The `budget_*.log` files are short logs of `signoff sim` runs of the ring need and chain benches, typed by hand for `tests/test_budget.py`. `budget_need.log` and `budget_chain.log` hold two points with a known predicted error and mismatch term. The others each break one thing: a point missing from the chain log, a garbled value, a run that reports an error, and a missing margin figure.
+The `budget_*.log` files are short logs of `signoff sim` runs of the ring need and chain benches, typed by hand for `tests/test_budget.py`. `budget_need.log` and `budget_chain.log` hold six points with a known predicted error, least margin and frequency sigma. The others each break one thing: a point missing from the chain log, a garbled value, a run that reports an error, and a missing margin figure.
 
