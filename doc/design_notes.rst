@@ -593,7 +593,8 @@ and the tap in rsil) and no resistor in the bias branch. A scratch model of the 
 switch ran the eighteen operating points and the 1 mV threshold shifts in ngspice, and a damped
 Gauss-Newton search moved every size and resistor, weighing the locked points, the crossings, a
 100 mV margin at every point, the frequency sigma at typ and the chain current. The search model was
-checked against ``make chain`` on the netlist of attempt 9: the predicted errors agree within 0.7 points.
+checked against ``make chain`` on the netlist of attempt 9, and the predicted errors agree within
+0.7 points.
 Each line gives the predicted error with the drawn ring's need, the frequency sigma of the chain's
 offsets, the least margin over the eighteen points, the chain current at typ (1.08 / 1.32 V) and the
 rsil it holds. None of these chains was committed.
