@@ -16,14 +16,14 @@ xscaler vdd 0 sleep sleep_b vmon vctrl scaler
 xring vdd 0 sleep sleep_b bias_ok vctrl vbp clk ring
 
 * Replica rail device
-* A copy of the ring stage's rail device (xstarve, 1.6/0.8 um) reads the delivered rail current. A
+* A copy of the ring stage's rail device (xstarve, 3.2/0.8 um in two fingers) reads the delivered rail current. A
 * threshold offset of the diode moves vbp and the rails but not the diode's own current, so the
 * sensitivities are taken on this current. Its drain is held at vdd/2, where a rising stage output
 * meets the next stage's trip point, and it has its own supply, so chain_ua leaves it out.
 vreplica replica_vdd 0 {vdd}
 vrail_drain rail_drain_held 0 {vdd/2}
 vrail_meter rail_drain rail_drain_held 0
-xreplica rail_drain vbp replica_vdd replica_vdd sg13_lv_pmos w=1.6u l=0.8u ng=1
+xreplica rail_drain vbp replica_vdd replica_vdd sg13_lv_pmos w=3.2u l=0.8u ng=2
 
 * Start every operating point with gmin stepping. A plain Newton start ran into NaN at some points
 * (fast_wcs_cold, 1.08 V, with a threshold shifted) and no stepping recovered from it.

@@ -5,15 +5,15 @@
 * Self-biased inverter
 xsense_p vgp vgp vdd vdd sg13_lv_pmos w=12.8u l=13.8u ng=2 as=4.35p ad=4.35p ps=27u pd=27u ; wide, so vgp sits near the PMOS threshold
 xsense_n vgp vgp sense_source vss sg13_lv_nmos w=0.4u l=1.6u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; narrow, at a high current density, so its threshold carries more process than heat
-xdegenerate sense_source degenerate_mid vss rppd w=1u l=180.5u b=0 ; R_D, rppd part, 46.9 kOhm
-xdegenerate_rsil degenerate_mid switch_top vss rsil w=0.5u l=440.1u b=0 ; R_D, rsil part, 6.16 kOhm, whose +3100 ppm/K offsets the monitor's heat signal
+xdegenerate sense_source degenerate_mid vss rppd w=1u l=202.8u b=0 ; R_D, rppd part, 52.7 kOhm
+xdegenerate_rsil degenerate_mid switch_top vss rsil w=0.5u l=200u b=0 ; R_D, rsil part, 2.80 kOhm, whose +3100 ppm/K offsets part of the monitor's heat signal
 * Stack the source switch, because one device leaked 0.2 uA at ff, 1.32 V, 125 C with vgp at vdd.
 xswitch_top switch_top sleep_b switch_mid vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; source switch, under 1 kOhm with xswitch_bottom
 xswitch_bottom switch_mid sleep_b vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; second device of the stack
 
 * Mirror into R_O
 xmirror vmon vgp vdd vdd sg13_lv_pmos w=3.7u l=13.8u ng=1 as=1.26p ad=1.26p ps=8.08u pd=8.08u ; 0.29 of xsense_p, so vgp carries less gate and R_O less current
-xoutput vmon vss vss rppd w=1u l=390.1u b=0 ; R_O, 101 kOhm, 0.55 times R_D over the mirror ratio, rppd like R_D
+xoutput vmon vss vss rppd w=1u l=496.4u b=0 ; R_O, 129 kOhm, 0.67 times R_D over the mirror ratio, rppd like R_D
 
 * Power-down
 xrelease vgp sleep_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls vgp to vdd, mirror off

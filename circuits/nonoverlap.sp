@@ -5,9 +5,9 @@
 * gap is a fixed share of the ring's period and follows it over process, supply and heat.
 .subckt nonoverlap_delay vdd vss vbp in out
 xup rail in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in a ring stage
-xstarve out vbp rail vdd sg13_lv_pmos w=1.6u l=0.8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; as in a ring stage
+xstarve out vbp rail vdd sg13_lv_pmos w=3.2u l=0.8u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u ; the ring stage's current, in one finger, which the cell's row height allows
 xdown out in vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as in a ring stage
-xload vdd out vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.3 of the ring node's gate load, as the drawn wiring adds about 1 ns to each gap
+xload vdd out vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.3 of the ring node's gate load, as the drawn wiring adds about 1 ns to each gap
 .ends nonoverlap_delay
 
 * Three-input NOR

@@ -9,14 +9,14 @@ xfollower vss vmon vfol vdd sg13_lv_pmos w=32.4u l=0.55u ng=4 as=11p ad=11p ps=6
 
 * Tap of the load
 xtap_switch tap_supply sleep vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; cuts the divider in sleep, about 0.3 kOhm in the top leg
-xtap_top tap_supply tap vss rppd w=1u l=41.2u b=0 ; with xtap_bottom, c = 0.817 of vdd and 8.74 kOhm in series with R_L
-xtap_bottom tap vss vss rppd w=1u l=183.8u b=0 ; lower leg of the tap, rppd like the upper
+xtap_top tap_supply tap vss rppd w=1u l=63.7u b=0 ; with xtap_bottom, c = 0.770 of vdd and 12.8 kOhm in series with R_L
+xtap_bottom tap vss vss rppd w=1u l=213.4u b=0 ; lower leg of the tap, rppd like the upper
 
 * Degenerated common-source stage
-xload tap vctrl vss rsil w=0.5u l=2225.1u b=0 ; R_L, 31.2 kOhm of rsil, whose +3100 ppm/K raises the gain when hot
+xload tap vctrl vss rsil w=0.5u l=1865u b=0 ; R_L, 26.1 kOhm of rsil, whose +3100 ppm/K raises the gain when hot
 xcommon_source vctrl vfol source vss sg13_lv_nmos w=2.4u l=0.51u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; short, so its threshold adds to the process signal, saturated by 110 mV or more
-xsource source source_mid vss rsil w=0.5u l=357.6u b=0 ; R_S, rsil part, 5.01 kOhm
-xsource_rppd source_mid source_switch vss rppd w=1u l=9.9u b=0 ; R_S, rppd part, 2.58 kOhm, sets the gain's temperature slope against R_L
+xsource source source_mid vss rsil w=0.5u l=424.7u b=0 ; R_S, rsil part, 5.95 kOhm
+xsource_rppd source_mid source_switch vss rppd w=1u l=13.5u b=0 ; R_S, rppd part, 3.51 kOhm, sets the gain's temperature slope against R_L
 xsource_switch source_switch sleep_b vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u ; source switch, about 0.1 kOhm
 
 * Power-down clamp

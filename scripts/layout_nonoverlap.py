@@ -10,8 +10,8 @@ from layout_kit import (
 )
 
 # Sizes of circuits/nonoverlap.sp that the compensation sets
-LOAD_W, LOAD_L = 0.3, 1.0                 # xload of the delay cell
-STARVE_W, STARVE_NG = 1.6, 1              # xstarve of the delay cell
+LOAD_W, LOAD_L = 0.6, 1.0                 # xload of the delay cell
+STARVE_W, STARVE_NG = 3.2, 1              # xstarve of the delay cell
 RAIL_L = 0.8                              # length of the rail device
 
 # Turn the rail device across the row, as in a ring stage

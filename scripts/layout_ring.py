@@ -11,10 +11,10 @@ from layout_kit import (
 )
 
 # Sizes of circuits/ring.sp that the compensation sets
-BIAS_W, BIAS_L, BIAS_NG = 5.1, 4.2, 1     # xbias
-DEGENERATE_W, DEGENERATE_L = 1.0, 57.7    # xdegenerate
-LOAD_W, LOAD_L = 1.0, 1.0                 # xload and xload1
-STARVE_W, STARVE_NG = 1.6, 1              # xstarve, xstarve1 and xbuffer_starve
+BIAS_W, BIAS_L, BIAS_NG = 5.72, 4.2, 1    # xbias
+DEGENERATE_W, DEGENERATE_L = 1.0, 45.6    # xdegenerate
+LOAD_W, LOAD_L = 2.0, 1.0                 # xload and xload1
+STARVE_W, STARVE_NG = 3.2, 2              # xstarve, xstarve1 and xbuffer_starve
 DIODE_W, DIODE_NG = 6.4, 4                # xdiode
 DIODE_SWITCH_W, DIODE_SWITCH_L = 4.0, 0.4 # xdiode_switch
 RAIL_L = 0.8                              # length of the rail devices and the diode
@@ -351,7 +351,8 @@ for column in bias.columns[0::2]:
     via(top, centre(column), column.bottom + 0.3)
     vwire(top, METAL2, centre(column), source_link_y, column.bottom + 0.3, 0.2)
 via(top, centre(source_end), source_link_y)
-hwire(top, METAL2, source_link_y, centre(bias.columns[0]) - 0.1, centre(source_end) + 0.1)
+link_ends = sorted((centre(bias.columns[0]), centre(source_end)))
+hwire(top, METAL2, source_link_y, link_ends[0] - 0.1, link_ends[1] + 0.1)
 vwire(top, METAL1, centre(ground_end), level(ground_end), RAIL_TOP / 2, 0.3)
 
 # Join the bias drains above the device, and take them to the bias switch
