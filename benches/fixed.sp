@@ -4,7 +4,7 @@ Fixed-bias bench: the clock bench with vctrl held at its typical value
 .include sequencer_cosim.inc
 .param vdd=1.2
 * Hold vctrl at its value in the typical clock run, through a resistor well under the scaler's 40 kOhm.
-.param vctrl_fixed=0.504
+.param vctrl_fixed=0.486
 
 * supply and enable
 * Ramp the supply from zero, because the operating point in sleep does not always converge at -40 C.

@@ -5,9 +5,9 @@ Held-monitor bench: the clock bench with vmon held at its typical value
 .param vdd=1.2
 * Hold vmon at vmon_v of characterisation/chain.sp at typ, 1.2 V (signoff sim
 * characterisation/budget.toml chain --schematic --corner typ --at vdd=1.2), through a resistor well
-* under the monitor's 101 kOhm R_O. The scaler keeps its own process and heat response, so beside
+* under the monitor's 129 kOhm R_O. The scaler keeps its own process and heat response, so beside
 * the tuned clock the run gives the monitor's share of the compensation.
-.param vmon_held=0.0697
+.param vmon_held=0.0872
 
 * supply and enable
 * Ramp the supply from zero, because the operating point in sleep does not always converge at -40 C.

@@ -717,6 +717,71 @@ threshold, but the need then rises when hot by as much. With the landed chain's 
 ratio of the fastest to the slowest point stays at 1.52 in current for both 0.6 and 1.2 um, so the
 lever helps only together with a chain whose current rises with heat at ss, and was not taken.
 
+Attempt 10, the ring's node load doubled
+----------------------------------------
+
+Attempts 1 to 9 pulled on the chain's gain. This one changed the ring's need instead. Each ring
+stage's node load went from a 1/1 um to a 2/1 um PMOS gate, and its rail device from 1.6/0.8 um
+to 3.2/0.8 um in two fingers, so the mirror gives twice the diode current at the diode's own
+density and the bias branch keeps its margins. The diode stays at four 1.6/0.8 um fingers. The
+delay cells of the non-overlap generator follow with a 3.2/0.8 um rail device and a 0.6/1 um load,
+0.3 of the ring node's as before. The delay cell's rail device is drawn in one finger, because two
+fingers in the cell's row shorted nets in the first layout (LVS failed, nothing else did).
+
+The need of the drawn ring (``ring_need`` of ``characterisation/budget.toml`` at the ten locked
+points, extracted, in a scratch copy whose ring differs from the committed one only in its bias
+branch, which that bench holds off) spreads 1.15 from ff to ss at -40 C and 1.08 V (the landed
+ring: 1.22), but rises with heat by 6% at ss and 4% at ff. The landed chain falls with heat at ss,
+so against this need it spanned 1.34 before re-tuning. The two-finger rail device needs 8% less
+current than one finger of 3.2 um (schematic, same bench), because its drain is half as large.
+
+The chain kept its structure (R_B, R_D of rppd and rsil, R_S of rsil and rppd, the rppd tap). A
+damped search on the chain bench, with finite-difference sensitivities of the delivered current
+and every margin to ten resistors and the bias NMOS's width, weighed the worst error at the
+locked points and 105 mV of margin there. It lowered the rsil share of R_D (2.80 of 55.5 kOhm),
+raised R_O to 129 kOhm, lowered c to 0.770 and R_L to 26.1 kOhm (R_L/R_S of 2.76 against 4.11),
+and re-centred the current with a 5.72/4.2 um bias NMOS on 11.9 kOhm of R_B. The chain bench on
+the committed netlists, against the need above:
+
+=============  =====  ========  =========  =======  ===================  ========
+Point          vdd    Need uA   Given uA   Error    Least margin mV      Sigma f
+=============  =====  ========  =========  =======  ===================  ========
+typ            1.08   7.93      7.79       -1.3%    173 bias             2.8%
+typ            1.32   8.71      8.26       -3.9%    193 common source    2.8%
+slow_cold      1.08   8.41      7.60       -7.3%    131 bias             3.1%
+slow_cold      1.32   9.42      7.98       -12.2%   288 common source    3.4%
+slow_hot       1.08   8.93      7.35       -12.4%   105 bias             1.9%
+slow_hot       1.32   9.87      8.36       -11.2%   221 common source    2.1%
+fast_cold      1.08   7.20      8.45       +12.6%   230 common source    3.3%
+fast_cold      1.32   7.66      8.20       +5.1%    153 common source    3.5%
+fast_hot       1.08   7.51      9.00       +13.3%   136 sense NMOS       1.9%
+fast_hot       1.32   8.37      10.00      +13.0%   132 common source    1.9%
+ss, bcs, -40   1.08   8.41      9.75       +11.8%   95 bias              2.7%
+ss, bcs, -40   1.32   9.42      11.11      +13.7%   288 bias             2.9%
+ss, bcs, 125   1.08   8.93      9.17       +1.8%    63 bias              1.7%
+ss, bcs, 125   1.32   9.87      11.00      +8.0%    236 bias             1.8%
+ff, wcs, -40   1.08   7.20      5.96       -13.1%   182 common source    3.9%
+ff, wcs, -40   1.32   7.66      5.03       -26.5%   82 common source     4.6%
+ff, wcs, 125   1.08   7.51      6.83       -6.3%    113 common source    2.2%
+ff, wcs, 125   1.32   8.37      7.10       -10.6%   58 common source     2.3%
+=============  =====  ========  =========  =======  ===================  ========
+
+The predicted error runs from -12.4 to +13.3% at the locked points (a span of 1.29), with every
+chain device at least 105 mV into saturation there. The crossings are no better than before: the
+resistor term of the scaler's 1/R currents still gives -26.5% at ff with wcs, -40 C, 1.32 V, and
+ss with bcs, 125 C, 1.08 V leaves the bias NMOS 63 mV. The active current rises by the doubled
+ring's share.
+
+The whole macro on the drawn core (``signoff sim signoff/clkgen.toml clock --corner
+typ,slow_cold,slow_hot,fast_cold,fast_hot --at vdd=1.08,1.32 --samples 0`` on commit 09352cf) ran
+from 8.74 MHz (slow_hot, 1.08 V) to 11.28 MHz (fast_cold, 1.08 V), within 0.5% of the prediction at
+both ends, with 3.13 to 4.80 ns of dead time. Row freq is met, with 2.8% and 1.9% to its limits.
+
+A shorter pull-down was measured with the doubled load and not taken. With 0.15/0.45 um in place
+of 0.15/0.6 um (schematic need, same bench) the need's heat slope fell from +6 to +2.4% at ss and
+from +3.6 to -1.4% at ff, but its spread from ff to ss at -40 C grew from 1.15 to 1.17, and the
+chain above was tuned to the longer device's heat slope.
+
 Drawn core: wire load and dead time
 -----------------------------------
 
