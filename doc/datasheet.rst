@@ -71,7 +71,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from the sign-off run ``signoff run signoff/clkgen.toml`` that ``.ci/run``
-made on a clean clone of commit 5d0bd9a (2026-12-26, SIGNOFF OPEN). The ring and the non-overlap generator are
+made on a clean clone of commit a938781 (2026-12-26, SIGNOFF OPEN). The ring and the non-overlap generator are
 simulated from their extracted layouts and the monitor, scaler and power-down block from their
 schematics. The corners are typ (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss with wcs passives,
 -40 and 125 C) and fast_cold and fast_hot (ff with bcs passives, -40 and 125 C). The frequency and
@@ -92,74 +92,74 @@ at 1.2 V.
      - Limit
    * - Frequency of phi1
      - every corner, 1.08 and 1.32 V
-     - 8.22
-     - 9.51
-     - 11.41
+     - 8.74
+     - 9.84
+     - 11.28
      - MHz
-     - 8.5 to 11.5 (missed)
+     - 8.5 to 11.5
    * - Frequency, mismatch
      - typ, 20 samples
-     - 9.00
+     - 9.41
      -
-     - 10.05
+     - 10.16
      - MHz
      - 8.5 to 11.5
    * - Dead time, phi1 falling to phi2 rising
      - every corner, 1.08 and 1.32 V
-     - 3.29
-     - 3.98
-     - 4.91
+     - 3.13
+     - 3.63
+     - 4.52
      - ns
      - 2.5 to 6
    * - Dead time, phi2 falling to phi1 rising
      - every corner, 1.08 and 1.32 V
-     - 3.39
-     - 4.21
-     - 5.15
+     - 3.33
+     - 3.97
+     - 4.80
      - ns
      - 2.5 to 6
    * - Dead times, mismatch
      - typ, 20 samples
-     - 3.81
+     - 3.50
      -
-     - 4.49
+     - 4.16
      - ns
      - 2.5 to 6
    * - Wake-up, en to ready with settled frequency
      - from a settled sleep, every corner
      - 0.80
-     - 0.99
-     - 1.26
+     - 0.96
+     - 1.21
      - us
      - 1.5
    * - Wake-up after a 10 or 20 ns dip of en late in the count
      - typ, slow_cold, fast_hot
-     - 0.12
+     - 0.09
      -
-     - 0.80
+     - 0.79
      - us
      - 1.5
    * - Wake-up when en rises again just after a stop
      - typ, slow_cold, fast_hot
-     - 0.80
-     - 0.99
-     - 1.26
+     - 0.79
+     - 0.96
+     - 1.21
      - us
      - 1.5
    * - Periods from en falling to ready falling
      - typ, four offsets of en within a period
-     - 3.11
+     - 3.24
      -
-     - 3.82
+     - 3.99
      -
      - 4
    * - Frequency after a supply ramp, en tied to vdd
      - every corner
-     - 8.23
-     - 9.52
-     - 11.29
+     - 8.74
+     - 9.85
+     - 11.39
      - MHz
-     - 8.5 to 11.5 (missed)
+     - 8.5 to 11.5
    * - Supply when ready rises, 20 us ramp, en tied to vdd
      - typ
      -
@@ -170,7 +170,7 @@ at 1.2 V.
    * - Active supply current, 200 fF on each phase
      - typ
      -
-     - 55.0
+     - 53.8
      -
      - uA
      - 120
@@ -178,7 +178,7 @@ at 1.2 V.
      - fast_hot
      -
      -
-     - 851
+     - 870
      - nA
      - 1000
 
@@ -194,10 +194,10 @@ of the sequencer are in the same run:
      - Value
    * - Model frequency against the transistors
      - every corner
-     - 0.05 to 0.15% (limit 2%)
+     - 0.09 to 0.17% (limit 2%)
    * - Model frequency
      - typ
-     - 9.505 MHz
+     - 9.829 MHz
    * - Model sleep and wake cycles with a fault
      - typ, 1,000 cycles
      - 0
@@ -215,7 +215,7 @@ Where the corrections come from
 -------------------------------
 
 The bias chain corrects three drifts, and the monitor carries most of each. The spans below are
-ratios of the clock frequency, from ``make monitor-share`` on the drawn core (commit 3d80502), with
+ratios of the clock frequency, from ``make monitor-share`` on the drawn core (commit a938781), with
 vctrl held at its typical value, with vmon held at its typical value, and with the chain tuning:
 
 .. list-table::
@@ -227,40 +227,40 @@ vctrl held at its typical value, with vmon held at its typical value, and with t
      - vmon held
      - Tuned
    * - Process, ff over ss, 1.08 V, -40 C
-     - 1.76
-     - 1.73
-     - 1.32
+     - 1.67
+     - 1.65
+     - 1.22
    * - Heat, 125 over -40 C, ss, 1.08 V
-     - 1.15
-     - 1.16
-     - 0.95
+     - 1.11
+     - 1.20
+     - 0.94
    * - Supply, 1.32 over 1.08 V, typ
+     - 0.95
+     - 1.31
      - 0.97
-     - 1.30
-     - 0.99
 
 The monitor's sum of thresholds gives the process and heat corrections (the follower and the
 common-source device of the scaler take little off either), and its supply signal cancels the one
-that the scaler's tap adds. The residual process ratio of 1.3 is what leaves the frequency rows
-open.
+that the scaler's tap adds. The ring's own node load, a PMOS gate that follows the devices' oxide,
+takes a further part of the process spread, so the tuned clock spans 1.29 from its slowest to its
+fastest point.
 
 Curves
 ------
 
 Frequency against temperature at each process corner, with the bias tuning and with vctrl held at its
-typical value (``make temp-sweep`` on commit 32d648c, whose circuits are those of 80641cf, the extracted core at the corner's
-supply). The tuning takes the spread over temperature and process from 7.03 to 12.09 MHz with vctrl held
-to 8.31 to 11.26 MHz.
+typical value (``make temp-sweep`` on commit a938781, the extracted core at the corner's supply). The
+tuning takes the spread over temperature and process from 7.54 to 12.15 MHz with vctrl held to 8.74
+to 11.25 MHz.
 
 .. image:: datasheet_frequency.png
 
-Both dead times at each corner and supply, from the sign-off run of commit 80641cf (before the ring
-was redrawn, whose extremes lie within 0.02 ns of the present ones):
+Both dead times at each corner and supply, from the sign-off run of commit a938781:
 
 .. image:: datasheet_dead_time.png
 
-A wake-up at typ, from the wake record of the sign-off run of commit 80641cf, whose sequencer counted
-ten periods (en rises at 400 ns from a settled sleep; ready now rises two periods sooner):
+A wake-up at typ, from the wake record of the sign-off run of commit a938781 (en rises at 400 ns from a
+settled sleep):
 
 .. image:: datasheet_wake.png
 
@@ -289,7 +289,7 @@ you want:
 
 The model bench (``scripts/model_bench.py``, bench ``model`` of ``signoff/clkgen.toml``) writes the
 parameters of each corner to ``build/signoff/clkgen/spec/model/CORNER/model/parameters.txt``, from
-block runs of the circuits. The values below are those of the sign-off run of commit 5d0bd9a.
+block runs of the circuits. The values below are those of the sign-off run of commit a938781.
 
 Parameters of the sign-off run:
 
@@ -303,65 +303,65 @@ Parameters of the sign-off run:
      - fast_cold
      - fast_hot
    * - PERIOD_NS
-     - 105.20
-     - 115.31
-     - 121.73
-     - 92.05
-     - 89.72
+     - 101.74
+     - 107.93
+     - 114.59
+     - 95.19
+     - 89.06
    * - DUTY
-     - 0.489
+     - 0.487
      - 0.485
      - 0.487
+     - 0.489
      - 0.493
-     - 0.498
    * - RING_START_NS
-     - 52.4
-     - 56.8
-     - 60.1
-     - 45.8
-     - 44.4
+     - 50.5
+     - 53.2
+     - 56.7
+     - 47.2
+     - 43.8
    * - PHASE1_EDGE_NS
-     - 0.396
-     - 0.599
-     - 0.640
-     - 0.261
-     - 0.292
+     - 0.376
+     - 0.578
+     - 0.616
+     - 0.251
+     - 0.279
    * - PHASE2_EDGE_NS
-     - 0.457
-     - 0.752
-     - 0.735
-     - 0.293
-     - 0.309
+     - 0.432
+     - 0.712
+     - 0.707
+     - 0.281
+     - 0.299
    * - DEAD12_NS
-     - 3.976
-     - 4.636
-     - 4.900
-     - 3.338
-     - 3.292
+     - 3.625
+     - 4.252
+     - 4.510
+     - 3.231
+     - 3.135
    * - DEAD21_NS
-     - 4.208
-     - 4.813
-     - 5.145
-     - 3.477
-     - 3.399
+     - 3.966
+     - 4.537
+     - 4.799
+     - 3.534
+     - 3.347
    * - BIAS_NS
-     - 197.7
-     - 354.1
-     - 270.5
-     - 139.1
-     - 147.2
+     - 201.6
+     - 364.5
+     - 272.7
+     - 143.3
+     - 148.7
    * - SLEEP_NS
      - 1.36
-     - 2.18
+     - 2.17
      - 2.15
      - 0.91
      - 0.99
    * - CLEAR_NS
+     - 1.57
+     - 1.80
+     - 2.65
+     - 1.08
      - 1.58
-     - 1.82
-     - 2.66
-     - 1.10
-     - 1.59
 
 CLK_IDLE is 1 at every corner, because the ring's clock idles high.
 
@@ -375,12 +375,10 @@ What is not met yet
 Every row that the present design misses is listed, with its best figure and reason, in
 ``signoff/pending``:
 
-- Frequency (rows freq, startup and the ring's own row): 8.22 MHz at slow_hot, 1.08 V and 11.41 MHz
-  at fast_cold, 1.08 V. The tuned ring spans 1.39 times from its slowest to its fastest point, where
-  ±15% allows 1.35. Nine attempts at the compensation are recorded in the design notes.
 - Brown-out trip (rows ramp_ready_supply, ramp_dead12 and ramp_dead21): on a 20 us supply ramp with
-  en tied to vdd, ready rises at 0.741 V at typ, and the first periods carry 6.18 and 6.35 ns of dead
+  en tied to vdd, ready rises at 0.741 V at typ, and the first periods carry 6.003 and 6.27 ns of dead
   time. The trip follows the thresholds, so it cannot be set above 0.93 V at typ and still under
   1.0 V at slow_cold.
-- Outside the sign-off corners: ff with wcs passives at -40 C, 1.32 V runs at 7.34 MHz, and 7 of 40
-  mismatch samples at slow_cold and fast_hot leave 8.5 to 11.5 MHz.
+- Outside the sign-off corners: ff with wcs passives at -40 C, 1.32 V runs at 7.34 MHz. The other
+  seven crossings of the passive and transistor corners run at 8.70 to 11.37 MHz, and 40 mismatch
+  samples at slow_cold and fast_hot run at 8.82 to 11.49 MHz.

@@ -493,6 +493,8 @@ from the trip that lets ready rise below 1.0 V (section "Brown-out trip"), and b
 
 ``make wake-seeds`` (20 mismatch samples at slow_cold, commit 3d80502) gives
 1.197 to 1.325 us, every sample within 1.35 us, with the samples' clock at 8.11 to 9.24 MHz.
+With the ring's node load doubled (commit a938781) it gives 1.171 to 1.271 us, with the samples'
+clock at 8.82 to 9.63 MHz.
 
 Quarter-size bias_ok copy delayed the wake-up
 ---------------------------------------------
@@ -548,6 +550,42 @@ process ratio from about 1.7 to 1.3 and turns the 15% by which the ss ring slows
 rise. The tap puts the supply into vctrl (the clock with vmon held moves 30% from 1.08 to 1.32 V),
 and the monitor's own supply signal cancels it to within 1%. vmon is only 30 to 110 mV, but the
 scaler's gain of about 4.5 carries it to vctrl.
+
+After attempt 10 (``make monitor-share`` on commit a938781, vctrl held at 0.486 V and vmon at
+87.2 mV, the chain bench's values at typ, 1.2 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Span
+     - vctrl held
+     - vmon held
+     - Tuned
+   * - Process, ff over ss, 1.08 V, -40 / 125 C
+     - 1.67 / 1.47
+     - 1.65 / 1.46
+     - 1.22 / 1.29
+   * - Process, ff over ss, 1.32 V, -40 / 125 C
+     - 1.71 / 1.47
+     - 1.55 / 1.41
+     - 1.20 / 1.27
+   * - Heat, 125 over -40 C, 1.08 V, ss / ff
+     - 1.11 / 0.98
+     - 1.20 / 1.06
+     - 0.94 / 1.00
+   * - Supply, 1.32 over 1.08 V, typ
+     - 0.95
+     - 1.31
+     - 0.97
+   * - All ten points (MHz)
+     - 7.09 to 12.59
+     - 6.38 to 14.23
+     - 8.74 to 11.28
+
+The doubled node load takes about 0.1 off the ring's own process ratio (1.67 against 1.76 with
+vctrl held, -40 C), and the monitor still carries the rest of the process and heat corrections and
+cancels the tap's supply signal. vmon is now 40 to 150 mV over the eighteen points, and the scaler's
+gain R_L over R_S is 2.76.
 
 Budget at eighteen points
 -------------------------
@@ -730,7 +768,7 @@ fingers in the cell's row shorted nets in the first layout (LVS failed, nothing 
 
 The need of the drawn ring (``ring_need`` of ``characterisation/budget.toml`` at the ten locked
 points, extracted, in a scratch copy whose ring differs from the committed one only in its bias
-branch, which that bench holds off) spreads 1.15 from ff to ss at -40 C and 1.08 V (the landed
+branch, which that bench holds off) spreads 1.17 from ff to ss at -40 C and 1.08 V (the landed
 ring: 1.22), but rises with heat by 6% at ss and 4% at ff. The landed chain falls with heat at ss,
 so against this need it spanned 1.34 before re-tuning. The two-finger rail device needs 8% less
 current than one finger of 3.2 um (schematic, same bench), because its drain is half as large.
@@ -740,37 +778,38 @@ damped search on the chain bench, with finite-difference sensitivities of the de
 and every margin to ten resistors and the bias NMOS's width, weighed the worst error at the
 locked points and 105 mV of margin there. It lowered the rsil share of R_D (2.80 of 55.5 kOhm),
 raised R_O to 129 kOhm, lowered c to 0.770 and R_L to 26.1 kOhm (R_L/R_S of 2.76 against 4.11),
-and re-centred the current with a 5.72/4.2 um bias NMOS on 11.9 kOhm of R_B. The chain bench on
-the committed netlists, against the need above:
+and re-centred the current with a 5.72/4.2 um bias NMOS on 11.9 kOhm of R_B. ``make budget`` on commit
+a938781 (the need measured on the drawn ring at all eighteen points):
 
 =============  =====  ========  =========  =======  ===================  ========
 Point          vdd    Need uA   Given uA   Error    Least margin mV      Sigma f
 =============  =====  ========  =========  =======  ===================  ========
 typ            1.08   7.93      7.79       -1.3%    173 bias             2.8%
 typ            1.32   8.71      8.26       -3.9%    193 common source    2.8%
-slow_cold      1.08   8.41      7.60       -7.3%    131 bias             3.1%
-slow_cold      1.32   9.42      7.98       -12.2%   288 common source    3.4%
-slow_hot       1.08   8.93      7.35       -12.4%   105 bias             1.9%
+slow_cold      1.08   8.40      7.60       -7.3%    131 bias             3.1%
+slow_cold      1.32   9.42      7.98       -12.1%   288 common source    3.4%
+slow_hot       1.08   8.92      7.35       -12.4%   105 bias             2.0%
 slow_hot       1.32   9.87      8.36       -11.2%   221 common source    2.1%
 fast_cold      1.08   7.20      8.45       +12.6%   230 common source    3.3%
 fast_cold      1.32   7.66      8.20       +5.1%    153 common source    3.5%
-fast_hot       1.08   7.51      9.00       +13.3%   136 sense NMOS       1.9%
-fast_hot       1.32   8.37      10.00      +13.0%   132 common source    1.9%
-ss, bcs, -40   1.08   8.41      9.75       +11.8%   95 bias              2.7%
+fast_hot       1.08   7.49      9.00       +13.4%   136 sense NMOS       1.9%
+fast_hot       1.32   8.35      10.00      +13.1%   132 common source    1.9%
+ss, bcs, -40   1.08   8.40      9.75       +11.9%   95 bias              2.8%
 ss, bcs, -40   1.32   9.42      11.11      +13.7%   288 bias             2.9%
-ss, bcs, 125   1.08   8.93      9.17       +1.8%    63 bias              1.7%
-ss, bcs, 125   1.32   9.87      11.00      +8.0%    236 bias             1.8%
-ff, wcs, -40   1.08   7.20      5.96       -13.1%   182 common source    3.9%
-ff, wcs, -40   1.32   7.66      5.03       -26.5%   82 common source     4.6%
-ff, wcs, 125   1.08   7.51      6.83       -6.3%    113 common source    2.2%
-ff, wcs, 125   1.32   8.37      7.10       -10.6%   58 common source     2.3%
+ss, bcs, 125   1.08   8.92      9.17       +1.9%    63 bias              1.7%
+ss, bcs, 125   1.32   9.87      11.00      +8.2%    236 bias             1.8%
+ff, wcs, -40   1.08   7.20      5.96       -13.0%   182 common source    3.9%
+ff, wcs, -40   1.32   7.66      5.03       -26.4%   82 common source     4.6%
+ff, wcs, 125   1.08   7.49      6.83       -6.2%    113 common source    2.2%
+ff, wcs, 125   1.32   8.35      7.10       -10.5%   58 common source     2.3%
 =============  =====  ========  =========  =======  ===================  ========
 
-The predicted error runs from -12.4 to +13.3% at the locked points (a span of 1.29), with every
-chain device at least 105 mV into saturation there. The crossings are no better than before: the
-resistor term of the scaler's 1/R currents still gives -26.5% at ff with wcs, -40 C, 1.32 V, and
-ss with bcs, 125 C, 1.08 V leaves the bias NMOS 63 mV. The active current rises by the doubled
-ring's share.
+The predicted error runs from -12.4 to +13.4% at the locked points (a span of 1.29), with every
+chain device at least 105 mV into saturation there. The worst crossing is no better than before: the
+resistor term of the scaler's 1/R currents still gives -26.4% at ff with wcs, -40 C, 1.32 V, and
+ss with bcs, 125 C, 1.08 V leaves the bias NMOS 63 mV. The active current at typ is 53.8 uA
+(55.0 before): the chain bench gives 38.1 uA for the chain at typ, 1.2 V, against about 42 uA for
+the landed chain (between its 36.9 and 47.6 uA at 1.08 and 1.32 V), which outweighs the ring's rise.
 
 The whole macro on the drawn core (``signoff sim signoff/clkgen.toml clock --corner
 typ,slow_cold,slow_hot,fast_cold,fast_hot --at vdd=1.08,1.32 --samples 0`` on commit 09352cf) ran
@@ -779,7 +818,7 @@ both ends, with 3.13 to 4.80 ns of dead time. Row freq is met, with 2.8% and 1.9
 
 A shorter pull-down was measured with the doubled load and not taken. With 0.15/0.45 um in place
 of 0.15/0.6 um (schematic need, same bench) the need's heat slope fell from +6 to +2.4% at ss and
-from +3.6 to -1.4% at ff, but its spread from ff to ss at -40 C grew from 1.15 to 1.17, and the
+from +3.6 to -1.4% at ff, but its spread from ff to ss at -40 C grew from 1.15 to 1.17 on the schematic, and the
 chain above was tuned to the longer device's heat slope.
 
 Drawn core: wire load and dead time
@@ -934,6 +973,13 @@ R_B and with one material per ratio that were searched (section "Attempts 5 to 9
 ratio and no R_B") moved the same crossing by as much, through the currents of the follower and
 the common-source device.
 
+With the ring's node load doubled and the chain re-tuned (``make crossings`` on commit a938781), the
+clock runs at 11.19 / 11.37 MHz (ss, bcs, -40 C), 10.19 / 10.81 MHz (ss, bcs, 125 C), 8.70 /
+7.34 MHz (ff, wcs, -40 C) and 9.31 / 8.87 MHz (ff, wcs, 125 C), at 1.08 / 1.32 V. Seven of the eight
+crossings lie inside 8.5 to 11.5 MHz. The re-tuning left the resistor term of the chain's 1/R
+currents as it was, so ff with wcs at -40 C, 1.32 V still runs at 7.34 MHz (budget -26.4%), and
+ss with bcs at 125 C, 1.08 V leaves the bias NMOS 63 mV. Item crossings stays listed.
+
 Mismatch at the extreme corners
 -------------------------------
 
@@ -947,6 +993,13 @@ NMOS (2.4/0.51 um, 3.5 mV of threshold sigma), whose offset reaches the current 
 chain's gain of about 4.5. Larger devices at the same current density are the mend, and they lose
 the short device's process signal (section "Attempts 5 to 9, one material per ratio and no R_B").
 The case is listed in ``signoff/pending`` (item mismatch_extremes).
+
+With the ring's node load doubled and the chain re-tuned (``make crossing-seeds`` on commit
+a938781), the 20 samples run at 8.82 to 9.64 MHz at slow_cold (0.23 MHz, 2.5% sigma) and 10.88 to
+11.49 MHz at fast_hot (0.18 MHz, 1.6% sigma), so all 40 lie inside 8.5 to 11.5 MHz, the nearest
+15 kHz under the upper limit (fast_hot, sample 16). The dead time stays within 3.05 to 4.78 ns. The
+item mismatch_extremes is off ``signoff/pending``. The margin is thin at fast_hot: the budget gives
++13.0% there with 1.9% sigma, so a larger sample would find a few above 11.5 MHz.
 
 Slow supply ramp at typ and at the extreme corners
 --------------------------------------------------
@@ -1121,3 +1174,20 @@ buffer on each pin (5.5 fF on clk and 2.7 fF on bias_ok, with its wire), so the 
 first-stage gates). ``signoff sim signoff/clkgen.toml model --corner typ,slow_cold,fast_hot`` then
 gives 9.597, 8.767 and 11.249 MHz, 0.09, 0.08 and 0.10% from the transistors, and no failing cycle,
 against 9.597, 8.767 and 11.249 MHz before the change.
+
+Run time with the doubled node load
+-----------------------------------
+
+This work adds no simulation to CI. ``.ci/run`` on a clean clone of commit a938781 with an empty
+HOME, held to cores 0 and 1, took 83.7 minutes (5,024 s) and exited 0, with SIGNOFF OPEN on clkgen
+and SIGNOFF PASS on ring and nonoverlap. The other six cores ran ``make crossings``, ``make
+crossing-seeds``, ``make wake-seeds``, ``make monitor-share``, ``make budget``, ``make trip`` and
+``make temp-sweep`` for its first 63 minutes and were idle after. The spec rows of clkgen took
+4,093 s (3,386 s on commit 5d0bd9a with the machine mostly idle). The whole-macro runs of those
+rows added up to 118 CPU-minutes, of which the 31 clock runs took 50 (96 s each) and the six dip
+runs 16.
+
+In the same run, row stop_periods read 3.991 periods (en falling at 1.925 us, limit 4), against
+3.820 before: the clock at typ is now 3.4% faster, which moves the edges against the fixed times at
+which the bench lowers en. The stop logic is unchanged.
+

@@ -28,7 +28,7 @@ The macro wakes from power-down to valid phases within 1.5 us.
 ## Results
 
 The table is spec/table.md of the sign-off run `signoff run signoff/clkgen.toml` that `.ci/run` made
-on a clean clone of commit 5d0bd9a, 2026-12-26, which ended in SIGNOFF OPEN. The ring and the
+on a clean clone of commit a938781, 2026-12-26, which ended in SIGNOFF OPEN. The ring and the
 non-overlap generator are simulated from their extracted layouts with the schematic monitor, scaler
 and power-down block (the run notes the schematic blocks); signoff's status column calls such a
 mixed netlist "schematic", and the rows of the logic and flow benches "configured". Every row that
@@ -36,55 +36,57 @@ is missed is listed, with its reason, in `signoff/pending`, and none is signed o
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency, typical corner | at least 8.5, at most 11.5 | 9.5146 | MHz | typ | 9.5146 | 9.5146 | met on the schematic |
-| Frequency, every corner at 1.08 and 1.32 V | at least 8.5, at most 11.5 | 8.2247 | MHz | slow_hot vdd=1.08 | 8.2247 | 11.411 | missed on the schematic |
-| Frequency within 10%, every corner at 1.08 and 1.32 V | at least 9, at most 11 | 8.2247 | MHz | slow_hot vdd=1.08 | 8.2247 | 11.411 | missed on the schematic (stretch) |
-| Frequency, mismatch at the typical corner | at least 8.5, at most 11.5 | 9.004 | MHz | typ sample 1 | 9.004 | 10.045 | met on the schematic |
-| Dead time, phi1 falling to phi2 rising | at least 2.5, at most 6 | 3.287 | ns | fast_hot vdd=1.32 | 3.287 | 4.9102 | met on the schematic |
-| Dead time, phi2 falling to phi1 rising | at least 2.5, at most 6 | 5.1505 | ns | slow_hot vdd=1.08 | 3.3916 | 5.1505 | met on the schematic |
-| Dead time phi1 to phi2, mismatch at the typical corner | at least 2.5, at most 6 | 3.8089 | ns | typ sample 16 | 3.8089 | 4.2247 | met on the schematic |
-| Dead time phi2 to phi1, mismatch at the typical corner | at least 2.5, at most 6 | 4.4906 | ns | typ sample 1 | 4.0531 | 4.4906 | met on the schematic |
-| Wake-up, enable to ready with settled frequency | at most 1.5 | 1.2611 | us | slow_cold | 0.8018 | 1.2611 | met on the schematic |
-| Frequency after a supply ramp with enable high | at least 8.5, at most 11.5 | 8.2278 | MHz | slow_hot | 8.2278 | 11.292 | missed on the schematic |
-| Power-down supply current, 125 C fast corner | at most 1000 | 851.85 | nA | fast_hot | 851.85 | 851.85 | met on the schematic |
-| Power-down supply current within 100 nA, 125 C fast corner | at most 100 | 851.85 | nA | fast_hot | 851.85 | 851.85 | missed on the schematic (stretch) |
-| Active supply current, 1.2 V and 27 C, 200 fF on each phase | at most 120 | 55.026 | uA | typ | 55.026 | 55.026 | met on the schematic |
-| Model frequency against transistors | at most 2 | 0.1498 | % | fast_cold | 0.0532 | 0.1498 | met on the schematic |
+| Frequency, typical corner | at least 8.5, at most 11.5 | 9.838 | MHz | typ | 9.838 | 9.838 | met on the schematic |
+| Frequency, every corner at 1.08 and 1.32 V | at least 8.5, at most 11.5 | 11.277 | MHz | fast_cold vdd=1.08 | 8.7385 | 11.277 | met on the schematic |
+| Frequency within 10%, every corner at 1.08 and 1.32 V | at least 9, at most 11 | 11.277 | MHz | fast_cold vdd=1.08 | 8.7385 | 11.277 | missed on the schematic (stretch) |
+| Frequency, mismatch at the typical corner | at least 8.5, at most 11.5 | 9.4078 | MHz | typ sample 8 | 9.4078 | 10.162 | met on the schematic |
+| Dead time, phi1 falling to phi2 rising | at least 2.5, at most 6 | 3.1303 | ns | fast_hot vdd=1.32 | 3.1303 | 4.5211 | met on the schematic |
+| Dead time, phi2 falling to phi1 rising | at least 2.5, at most 6 | 3.3345 | ns | fast_hot vdd=1.32 | 3.3345 | 4.8049 | met on the schematic |
+| Dead time phi1 to phi2, mismatch at the typical corner | at least 2.5, at most 6 | 3.4984 | ns | typ sample 6 | 3.4984 | 3.8022 | met on the schematic |
+| Dead time phi2 to phi1, mismatch at the typical corner | at least 2.5, at most 6 | 3.863 | ns | typ sample 6 | 3.863 | 4.1609 | met on the schematic |
+| Wake-up, enable to ready with settled frequency | at most 1.5 | 1.2096 | us | slow_cold | 0.79503 | 1.2096 | met on the schematic |
+| Frequency after a supply ramp with enable high | at least 8.5, at most 11.5 | 11.392 | MHz | fast_hot | 8.7429 | 11.392 | met on the schematic |
+| Power-down supply current, 125 C fast corner | at most 1000 | 870.15 | nA | fast_hot | 870.15 | 870.15 | met on the schematic |
+| Power-down supply current within 100 nA, 125 C fast corner | at most 100 | 870.15 | nA | fast_hot | 870.15 | 870.15 | missed on the schematic (stretch) |
+| Active supply current, 1.2 V and 27 C, 200 fF on each phase | at most 120 | 53.793 | uA | typ | 53.793 | 53.793 | met on the schematic |
+| Model frequency against transistors | at most 2 | 0.1655 | % | fast_hot | 0.0862 | 0.1655 | met on the schematic |
 | Sequencer bench failures | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer setup slack, slow and fast corners, 5% derate | at least 0 | 0.7085 | ns | typ | 0.7085 | 0.7085 | met |
 | Sequencer hold slack, slow and fast corners, 5% derate | at least 0 | 0.1349 | ns | typ | 0.1349 | 0.1349 | met |
 | Sequencer routing violations | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Wake-up after a 10 or 20 ns dip of en late in the count, valid phases only | at most 1.5 | 0.80422 | us | fast_hot dip_width=10n | 0.12033 | 0.80422 | met on the schematic |
-| Wake-up when en rises again just after the stop, valid phases only | at most 1.5 | 1.26 | us | slow_cold | 0.80384 | 1.26 | met on the schematic |
-| Narrowest phase pulse through a stop, against the median pulse | at least 90 | 99.904 | % | typ stop_at=1.925u | 99.904 | 99.904 | met on the schematic |
-| Periods from en falling to ready falling | at most 4 | 3.8199 |  | typ stop_at=1.9u | 3.1061 | 3.8199 | met on the schematic |
+| Wake-up after a 10 or 20 ns dip of en late in the count, valid phases only | at most 1.5 | 0.79497 | us | fast_hot dip_width=10n | 0.089447 | 0.79497 | met on the schematic |
+| Wake-up when en rises again just after the stop, valid phases only | at most 1.5 | 1.2086 | us | slow_cold | 0.79469 | 1.2086 | met on the schematic |
+| Narrowest phase pulse through a stop, against the median pulse | at least 90 | 99.843 | % | typ stop_at=1.95u | 99.843 | 99.845 | met on the schematic |
+| Periods from en falling to ready falling | at most 4 | 3.9914 |  | typ stop_at=1.925u | 3.237 | 3.9914 | met on the schematic |
 | Falls of ready after a 5 ns low pulse of en across a clk edge | at most 0 | 0 |  | typ glitch_lead=2.5n | 0 | 0 | met on the schematic |
-| Narrowest phase pulse through a 5 ns low pulse of en, against the median pulse | at least 90 | 99.902 | % | typ glitch_lead=2.5n | 99.902 | 99.902 | met on the schematic |
-| Model frequency, typical corner | at least 8.5, at most 11.5 | 9.5053 | MHz | typ | 9.5053 | 9.5053 | met on the schematic |
+| Narrowest phase pulse through a 5 ns low pulse of en, against the median pulse | at least 90 | 99.839 | % | typ glitch_lead=2.5n | 99.839 | 99.839 | met on the schematic |
+| Model frequency, typical corner | at least 8.5, at most 11.5 | 9.829 | MHz | typ | 9.829 | 9.829 | met on the schematic |
 | Model sleep and wake cycles with an overlap, a runt phase, a dead time outside 2.5 to 6 ns or a wake-up over 1.5 us | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Rises of ready on a 20 us supply ramp with en tied to vdd | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Supply when ready rises on a 20 us supply ramp with en tied to vdd | at least 1 | 0.74145 | V | typ | 0.74145 | 0.74145 | missed on the schematic |
-| Dead time, phi1 falling to phi2 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 6.183 | ns | typ | 3.9489 | 6.183 | missed on the schematic |
-| Dead time, phi2 falling to phi1 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 6.3533 | ns | typ | 4.1801 | 6.3533 | missed on the schematic |
-| Dead time, phi1 falling to phi2 rising, typical corner | at least 2.5, at most 6 | 3.9794 | ns | typ | 3.9794 | 3.9833 | met on the schematic |
+| Supply when ready rises on a 20 us supply ramp with en tied to vdd | at least 1 | 0.74123 | V | typ | 0.74123 | 0.74123 | missed on the schematic |
+| Dead time, phi1 falling to phi2 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 6.003 | ns | typ | 3.5986 | 6.003 | missed on the schematic |
+| Dead time, phi2 falling to phi1 rising, after ready on a 20 us supply ramp | at least 2.5, at most 6 | 6.272 | ns | typ | 3.9395 | 6.272 | missed on the schematic |
+| Dead time, phi1 falling to phi2 rising, typical corner | at least 2.5, at most 6 | 3.6265 | ns | typ | 3.6265 | 3.632 | met on the schematic |
 
 The drawn blocks have their own configurations. `signoff run signoff/nonoverlap.toml` ends in SIGNOFF
-PASS (dead time 3.28 to 5.15 ns over the ten points, zero DRC errors, LVS match), and
-`signoff run signoff/ring.toml` is clean in DRC and LVS and catches the dropped vbp via, while its
-frequency row misses as row freq does (8.21 MHz at slow_hot, 1.08 V). Its diode sits among the
-stages, in their well beside their rail devices.
+PASS (zero DRC errors, LVS match, both dead times within 2.5 to 6 ns at the ten points), and
+`signoff run signoff/ring.toml` ends in SIGNOFF PASS too (zero DRC errors, LVS match, the frequency
+row met, the dropped vbp via caught), in the same run. The ring's diode sits among the stages, in
+their well beside their rail devices.
 
-The bias tuning narrows the corner spread of the clock from 6.71 to 12.38 MHz with vctrl held at its
-typical value to 8.22 to 11.41 MHz (`make monitor-share` on commit 3d80502, on the drawn core at the
+The bias tuning narrows the corner spread of the clock from 7.09 to 12.59 MHz with vctrl held at its
+typical value to 8.74 to 11.28 MHz (`make monitor-share` on commit a938781, on the drawn core at the
 five corners and both supply ends). The monitor carries most of the process and heat corrections
 and cancels the supply signal of the scaler's tap: with vmon held at its typical value the clock
-spans 6.26 to 14.29 MHz. The tuned clock still spans 1.39 from its slowest to its fastest point,
-where ±15% allows 1.35, so row freq stays open. The design notes give the budget at the ten locked
-points and the eight crossings of the passive corners, nine recorded attempts and the analysis. At
-the crossings the clock runs at 7.34 to 11.17 MHz (`make crossings`), and 7 of 40 mismatch samples
-at slow_cold and fast_hot leave 8.5 to 11.5 MHz (`make crossing-seeds`). Twenty mismatch samples of
-the wake-up at slow_cold lie within 1.20 to 1.33 us (`make wake-seeds`).
+spans 6.38 to 14.23 MHz. The ring's own node load, a PMOS gate on each stage, takes a further part
+of the process spread, so the tuned clock spans 1.29 from its slowest to its fastest point, inside
+the 1.35 that ±15% allows. The design notes give the budget at the ten locked points and the eight
+crossings of the passive corners, ten recorded attempts and the analysis. Seven of the eight
+crossings run inside 8.5 to 11.5 MHz, and ff with wcs passives at -40 C, 1.32 V runs at 7.34 MHz
+(`make crossings`, listed in `signoff/pending`). Forty mismatch samples at slow_cold and fast_hot
+run at 8.82 to 11.49 MHz (`make crossing-seeds`), and twenty mismatch samples of the wake-up at
+slow_cold lie within 1.17 to 1.27 us (`make wake-seeds`), all on commit a938781.
 
 bias_ok, the sequencer's reset, rises only when a copy of the monitor current exceeds a sink, so it
 acts as a brown-out trip that follows the thresholds rather than a fixed voltage. On a 20 us ramp
@@ -94,7 +96,7 @@ trip that follows the thresholds cannot give (design notes, "Brown-out trip").
 
 The real-number model (`model/clkgen_model.sv`) takes its parameters from block runs at each corner
 and is compared with a transistor clock run of the whole macro at the same corner (bench `model`).
-It agrees with the transistors within 0.05 to 0.15% over the five corners (row
+It agrees with the transistors within 0.09 to 0.17% over the five corners (row
 model_agreement, limit 2%), and its thousand sleep and wake cycles at typ have no fault. The sequencer's self-checking testbench and its reset test in Icarus (bench `logic`) and the
 stock OpenROAD flow of the sequencer (bench `flow`, `flow/`) run in the same sign-off run, and the
 sleep and active benches simulate the flow's routed netlist. The datasheet, `doc/datasheet.rst`, is
