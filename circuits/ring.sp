@@ -5,7 +5,7 @@
 * output is low and shares no charge into the output at the next rising edge.
 .subckt ring_stage vdd vss vbp in out
 xup rail in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong switch, so the rising edge follows the rail current
-xstarve out vbp rail vdd sg13_lv_pmos w=3.2u l=0.8u ng=2 as=1.088p ad=0.544p ps=7.08u pd=3.88u ; starves rising edges, two diode fingers each, so the mirror gives twice the diode current at the diode's density; drain shared between the fingers
+xstarve out vbp rail vdd sg13_lv_pmos w=3.2u l=0.8u ng=2 as=1.088p ad=0.544p ps=7.08u pd=3.88u ; starves rising edges, two fingers of the diode's size, so the mirror gives twice the diode current at the diode's density; drain shared between the fingers
 xdown out in vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; sets the next trip point, long for a need flat with heat and supply
 xload vdd out vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; node load, a gate that moves with the devices over process, large so the need spreads 1.17 from ff to ss
 .ends ring_stage

@@ -1187,7 +1187,11 @@ crossing-seeds``, ``make wake-seeds``, ``make monitor-share``, ``make budget``, 
 rows added up to 118 CPU-minutes, of which the 31 clock runs took 50 (96 s each) and the six dip
 runs 16.
 
-In the same run, row stop_periods read 3.991 periods (en falling at 1.925 us, limit 4), against
+``.ci/run`` on a clean clone of commit a8cddbf, which adds only documents and two project rows of
+``signoff/pending``, ran on all eight cores of an otherwise idle machine in 30.4 minutes (1,822 s)
+and exited 0 with the same verdicts.
+
+In the same two-core run, row stop_periods read 3.991 periods (en falling at 1.925 us, limit 4), against
 3.820 before: the clock at typ is now 3.4% faster, which moves the edges against the fixed times at
 which the bench lowers en. The stop logic is unchanged.
 
