@@ -770,12 +770,13 @@ The need of the drawn ring (``ring_need`` of ``characterisation/budget.toml`` at
 points, extracted, in a scratch copy whose ring differs from the committed one only in its bias
 branch, which that bench holds off) spreads 1.17 from ff to ss at -40 C and 1.08 V (the landed
 ring: 1.22), but rises with heat by 6% at ss and 4% at ff. The landed chain falls with heat at ss,
-so against this need it spanned 1.34 before re-tuning. The two-finger rail device needs 8% less
+so against this ring's schematic need it spanned 1.34 before re-tuning. The two-finger rail device needs 7% less
 current than one finger of 3.2 um (schematic, same bench), because its drain is half as large.
 
 The chain kept its structure (R_B, R_D of rppd and rsil, R_S of rsil and rppd, the rppd tap). A
 damped search on the chain bench, with finite-difference sensitivities of the delivered current
-and every margin to ten resistors and the bias NMOS's width, weighed the worst error at the
+and every margin to nine resistors and the bias NMOS's width, first against the schematic need
+and then against the drawn ring's, weighed the worst error at the
 locked points and 105 mV of margin there. It lowered the rsil share of R_D (2.80 of 55.5 kOhm),
 raised R_O to 129 kOhm, lowered c to 0.770 and R_L to 26.1 kOhm (R_L/R_S of 2.76 against 4.11),
 and re-centred the current with a 5.72/4.2 um bias NMOS on 11.9 kOhm of R_B. ``make budget`` on commit
@@ -815,6 +816,14 @@ The whole macro on the drawn core (``signoff sim signoff/clkgen.toml clock --cor
 typ,slow_cold,slow_hot,fast_cold,fast_hot --at vdd=1.08,1.32 --samples 0`` on commit 09352cf) ran
 from 8.74 MHz (slow_hot, 1.08 V) to 11.28 MHz (fast_cold, 1.08 V), within 0.5% of the prediction at
 both ends, with 3.13 to 4.80 ns of dead time. Row freq is met, with 2.8% and 1.9% to its limits.
+
+Two slips of this attempt were caught before the sign-off run. The shorter R_B moved its right
+end to the left of the bias NMOS, and the Metal2 link from the bias source to R_B then stopped at
+the source column's near edge, so DRC found a notch of Metal2 under 0.2 um (M2.a) at the corner.
+The link now spans both ends whichever side R_B ends on. The planted mirror fault's patch carried
+R_O's old line as context, so ``signoff run`` reported the fault as an error (the patch did not
+apply) rather than as caught. The patch now carries the new line, and the fault fails row
+model_freq at 5.34 MHz.
 
 A shorter pull-down was measured with the doubled load and not taken. With 0.15/0.45 um in place
 of 0.15/0.6 um (schematic need, same bench) the need's heat slope fell from +6 to +2.4% at ss and
