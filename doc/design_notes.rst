@@ -1019,13 +1019,16 @@ moves from 8.56 MHz over the first ten periods after ready to 9.61 MHz at the en
 12% in all, while the supply climbs the last 0.44 V. The first periods carry up to 6.09 ns of dead
 time, so rows ramp_ready_supply and ramp_dead21 miss with the trip where it is.
 
-Outside CI (``signoff sim signoff/clkgen.toml ramp --corner slow_cold,fast_hot``): at fast_hot ready
-rises once, at 0.73 V, and the frequency moves from 10.38 to 11.26 MHz (8%). At slow_cold ready
-rises twice, first at 0.50 V. The co-simulated sequencer senses its inputs at half the final supply
-and drives its outputs to the final supply, so below about 0.6 V its timing is not the cell
-netlist's, and this run does not tell whether the silicon would raise ready twice. The case waits
-for a trip that holds the sequencer in reset up to about 1.0 V at every corner, which removes the
-question; it is listed with row ramp_ready_supply.
+The bench co-simulates the RTL sequencer, which senses its inputs at half the final supply and
+drives its outputs to the final supply, so it counts no clock below 0.6 V, while the kit cells
+switch at half the supply of the moment and count from the trip of bias_ok. At typ bias_ok trips at
+0.68 V, above the 0.6 V at which the co-simulated view starts to count, and the rows run there
+alone. At the extreme corners the co-simulated view does not give the cells' timing, so its
+outcomes there (``signoff sim signoff/clkgen.toml ramp --corner slow_cold,fast_hot``) are not
+figures of the design. With the sequencer's cell netlist the case fails at the fast corners: bias_ok
+trips lower there (0.30 V at fast_hot), so ready rises at a lower supply still, and the first dead
+times lie far outside 2.5 to 6 ns. The case waits for a trip that holds the sequencer in reset up to
+about 1.0 V at every corner; it is listed with rows ramp_ready_supply, ramp_dead12 and ramp_dead21.
 
 Run time of the drawn core
 --------------------------

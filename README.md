@@ -84,7 +84,9 @@ of the process spread, so the tuned clock spans 1.29 from its slowest to its fas
 the 1.35 that ±15% allows. The design notes give the budget at the ten locked points and the eight
 crossings of the passive corners, ten recorded attempts and the analysis. Seven of the eight
 crossings run inside 8.5 to 11.5 MHz, and ff with wcs passives at -40 C, 1.32 V runs at 7.34 MHz
-(`make crossings`, listed in `signoff/pending`). Forty mismatch samples at slow_cold and fast_hot
+(`make crossings`, listed in `signoff/pending`). At the skewed transistor corners (sf and fs), which
+are not sign-off corners, the clock leaves 8.5 to 11.5 MHz, slow at fs and fast at sf, most at
+-40 C. Forty mismatch samples at slow_cold and fast_hot
 run at 8.82 to 11.49 MHz (`make crossing-seeds`), and twenty mismatch samples of the wake-up at
 slow_cold lie within 1.17 to 1.27 us (`make wake-seeds`), all on commit a938781.
 
