@@ -384,4 +384,4 @@ Every row that the present design misses is listed, with its best figure and rea
   seven crossings of the passive and transistor corners run at 8.70 to 11.37 MHz, and 40 mismatch
   samples at slow_cold and fast_hot run at 8.82 to 11.49 MHz. At the skewed transistor corners (sf
   and fs), which are not sign-off corners, the clock leaves 8.5 to 11.5 MHz, slow at fs and fast at
-  sf, most at -40 C.
+  sf, most at -40 C. No row binds there, so ``signoff/pending`` does not list this case.

@@ -989,6 +989,18 @@ crossings lie inside 8.5 to 11.5 MHz. The re-tuning left the resistor term of th
 currents as it was, so ff with wcs at -40 C, 1.32 V still runs at 7.34 MHz (budget -26.4%), and
 ss with bcs at 125 C, 1.08 V leaves the bias NMOS 63 mV. Item crossings stays listed.
 
+Skewed transistor corners
+-------------------------
+
+The chain corrects a shift that moves both device types together. The monitor senses the sum of
+the NMOS and PMOS thresholds, which hardly moves at the skewed corners (sf and fs), while the
+scaler's NMOS common-source stage follows the NMOS alone: at fs it lowers vctrl, so the slow PMOS
+rail devices of the ring get less current, and at sf it raises vctrl, so the fast PMOS rail
+devices get more. The clock leaves 8.5 to 11.5 MHz there, slow at fs and fast at sf, most at -40 C. No run of
+the project's benches or make targets covers a skewed corner, and no figure is given here. sf and fs
+are not sign-off corners of row freq, so no circuit change is made for them; the datasheet and the
+README state the case.
+
 Mismatch at the extreme corners
 -------------------------------
 
@@ -1014,10 +1026,12 @@ Slow supply ramp at typ and at the extreme corners
 --------------------------------------------------
 
 The ramp bench raises the supply from 0 to its corner value in 20 us with en tied to it through
-1 kOhm. At typ (``signoff run signoff/clkgen.toml``) ready rises once, at 0.756 V, and the frequency
-moves from 8.56 MHz over the first ten periods after ready to 9.61 MHz at the end of the record,
-12% in all, while the supply climbs the last 0.44 V. The first periods carry up to 6.09 ns of dead
-time, so rows ramp_ready_supply and ramp_dead21 miss with the trip where it is.
+1 kOhm. At typ (``signoff sim signoff/clkgen.toml ramp --corner typ`` on commit 7ad38f3) ready rises
+once, at 0.741 V, and the frequency moves from 8.58 MHz over the first ten periods after ready to
+9.84 MHz over the last ten, 15% in all, while the supply climbs the last 0.46 V. No phase pulses
+before ready, and the phases alternate from the first period. The first periods carry up to 6.00 ns
+(phi1 to phi2) and 6.27 ns (phi2 to phi1) of dead time, so rows ramp_ready_supply, ramp_dead12 and
+ramp_dead21 miss with the trip where it is.
 
 The bench co-simulates the RTL sequencer, which senses its inputs at half the final supply and
 drives its outputs to the final supply, so it counts no clock below 0.6 V, while the kit cells

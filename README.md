@@ -86,9 +86,9 @@ crossings of the passive corners, ten recorded attempts and the analysis. Seven 
 crossings run inside 8.5 to 11.5 MHz, and ff with wcs passives at -40 C, 1.32 V runs at 7.34 MHz
 (`make crossings`, listed in `signoff/pending`). At the skewed transistor corners (sf and fs), which
 are not sign-off corners, the clock leaves 8.5 to 11.5 MHz, slow at fs and fast at sf, most at
--40 C. Forty mismatch samples at slow_cold and fast_hot
-run at 8.82 to 11.49 MHz (`make crossing-seeds`), and twenty mismatch samples of the wake-up at
-slow_cold lie within 1.17 to 1.27 us (`make wake-seeds`), all on commit a938781.
+-40 C. Forty mismatch samples at slow_cold and fast_hot run at 8.82 to 11.49 MHz
+(`make crossing-seeds`), and twenty mismatch samples of the wake-up at slow_cold lie within 1.17 to
+1.27 us (`make wake-seeds`), all on commit a938781.
 
 bias_ok, the sequencer's reset, rises only when a copy of the monitor current exceeds a sink, so it
 acts as a brown-out trip that follows the thresholds rather than a fixed voltage. On a 20 us ramp
