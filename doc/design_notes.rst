@@ -1221,3 +1221,21 @@ In the same two-core run, row stop_periods read 3.991 periods (en falling at 1.9
 3.820 before: the clock at typ is now 3.4% faster, which moves the edges against the fixed times at
 which the bench lowers en. The stop logic is unchanged.
 
+
+Two-core run time over 100 minutes
+----------------------------------
+
+``.ci/run`` on a clean clone of commit 113ec4a, whose circuits and benches are those of commit
+a938781, with an empty HOME, held to cores 0 and 1 of an otherwise idle machine, took 133.2 minutes
+(7,989 s) and exited 0 with SIGNOFF OPEN on clkgen and SIGNOFF PASS on ring and nonoverlap. That is
+over the 100 minutes that CI allows on two cores, and over the 120 at which CI stops. The spec rows
+of clkgen took 6,394 s (4,093 s on commit a938781), and their whole-macro runs added up to 184
+CPU-minutes against 118: the 31 clock runs took 137 s each against 96 s. On all eight cores the same
+circuits and benches took 50.3 minutes (commit 7ad38f3) against 30.4 minutes (commit a8cddbf) on
+the machine of the earlier runs.
+
+Cause: each run takes 1.4 to 1.6 times as long on this machine, and the 83.7 minutes measured on
+commit a938781 left room for a machine only 1.2 times slower. The 23 us ramp run at typ also starts
+last, so for about 12 minutes of the spec rows one core ran alone. Fix: not yet made; starting the
+ramp run first and shorter records where the figures allow are the levers, neither tried. The case
+is listed in ``signoff/pending`` (item ci_time).
