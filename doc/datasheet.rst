@@ -377,9 +377,10 @@ Every row that the present design misses is listed, with its best figure and rea
 
 - Brown-out trip (rows ramp_ready_supply, ramp_dead12 and ramp_dead21): on a 20 us supply ramp with
   en tied to vdd, ready rises at 0.741 V at typ, and the first periods carry 6.003 and 6.27 ns of dead
-  time. These figures are typ's. At the fast corners, where bias_ok trips lower, ready rises at a
-  lower supply still, and the first dead times lie far outside 2.5 to 6 ns. The trip follows the
-  thresholds, so it cannot be set above 0.93 V at typ and still under 1.0 V at slow_cold.
+  time. These figures are typ's. At slow_hot and fast_hot, where bias_ok trips lower (0.54 and
+  0.30 V), ready rises at a lower supply still, and the first dead times lie far outside 2.5 to
+  6 ns. The trip follows the thresholds, so it cannot be set above 0.93 V at typ and still under
+  1.0 V at slow_cold.
 - Outside the sign-off corners: ff with wcs passives at -40 C, 1.32 V runs at 7.34 MHz. The other
   seven crossings of the passive and transistor corners run at 8.70 to 11.37 MHz, and 40 mismatch
   samples at slow_cold and fast_hot run at 8.82 to 11.49 MHz. At the skewed transistor corners (sf

@@ -1039,8 +1039,8 @@ switch at half the supply of the moment and count from the trip of bias_ok. At t
 0.68 V, above the 0.6 V at which the co-simulated view starts to count, and the rows run there
 alone. At the extreme corners the co-simulated view does not give the cells' timing, so its
 outcomes there (``signoff sim signoff/clkgen.toml ramp --corner slow_cold,fast_hot``) are not
-figures of the design. With the sequencer's cell netlist the case fails at the fast corners: bias_ok
-trips lower there (0.30 V at fast_hot), so ready rises at a lower supply still, and the first dead
+figures of the design. With the sequencer's cell netlist the case fails at slow_hot and fast_hot,
+where bias_ok trips lower (0.54 and 0.30 V): ready rises at a lower supply still, and the first dead
 times lie far outside 2.5 to 6 ns. The case waits for a trip that holds the sequencer in reset up to
 about 1.0 V at every corner; it is listed with rows ramp_ready_supply, ramp_dead12 and ramp_dead21.
 
