@@ -1234,8 +1234,13 @@ CPU-minutes against 118: the 31 clock runs took 137 s each against 96 s. On all 
 circuits and benches took 50.3 minutes (commit 7ad38f3) against 30.4 minutes (commit a8cddbf) on
 the machine of the earlier runs.
 
-Cause: each run takes 1.4 to 1.6 times as long on this machine, and the 83.7 minutes measured on
-commit a938781 left room for a machine only 1.2 times slower. The 23 us ramp run at typ also starts
-last, so for about 12 minutes of the spec rows one core ran alone. Fix: not yet made; starting the
-ramp run first and shorter records where the figures allow are the levers, neither tried. The case
-is listed in ``signoff/pending`` (item ci_time).
+Cause: each run of that session took 1.4 to 1.6 times as long as on the machine of the earlier
+runs, and the 83.7 minutes measured on commit a938781 left room for a machine only 1.2 times
+slower. The 23 us ramp run at typ also starts last, so for about 12 minutes of the spec rows one
+core ran alone.
+
+Outcome: the same circuits and benches (clean clone of commit 625aa50, empty HOME, cores 0 and 1)
+later took 83.0 minutes (4,980 s) and exited 0, with the spec rows of clkgen at 4,003 s, so the slow
+runs came from the host's speed in that session and not from the design. No change was made for
+it. The margin is 17 minutes; starting the ramp run first and shorter records where the figures
+allow remain the levers, neither tried.
